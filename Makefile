@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD ?= build
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all test test-python ci signoff pending channel-typical residues clean
+
+all: rtl sequencer-cells
+
+-include mk/*.mk
+
+# MAIN JOB
+channel-typical: all
+	$(SIGNOFF) sim signoff/jacaranda.toml channel --corner tt
+	$(PYTHON) tools/plot_channel.py $(BUILD)/signoff/jacaranda.sim.channel/spec/channel/tt/channel.dat doc/plots/channel_line.png
+
+# TESTS
+test: test-rtl test-python
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== open rows in signoff/pending"; cat signoff/pending
+
+ci: all pending signoff test
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,57 @@
+* Jacaranda-Hold channel: held error at 4.25, 0.5 and 2.375 V, each after a far level
+.include ../cells/channel.sp
+.include seq_rtl_view.sp
+.include column_load.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* LINE TIMING
+* e0 of line k lies at 1.01 us + k * 6 us on a rising clock edge. Line 0 only primes the
+* held level at 0.5 V; lines 1 to 3 are measured.
+.param tl=6u te=1.01u tr=2n
+.param e0a={te} e0b={te+tl} e0c={te+2*tl} e0d={te+3*tl}
+
+.include line_drive.sp
+
+* CLOCK
+* Rising edges fall on 10 ns + k * 20 ns, so every line's e0 is a rising edge.
+vclk clk_src 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_src clk 50
+cclk clk 0 5f
+
+* VIDEO
+* Each pixel is 40 ns from e0 with its neighbours at the far end of the range.
+vvid vid_src 0 pwl(0 4.25
++ {e0a} 4.25 {e0a+tr} 0.5 {e0a+40n} 0.5 {e0a+40n+tr} 4.25 {e0a+1u} 4.25 {e0a+1u+tr} 0.5
++ {e0b} 0.5 {e0b+tr} 4.25 {e0b+40n} 4.25 {e0b+40n+tr} 0.5 {e0b+1u} 0.5 {e0b+1u+tr} 4.25
++ {e0c} 4.25 {e0c+tr} 0.5 {e0c+40n} 0.5 {e0c+40n+tr} 4.25 {e0c+1u} 4.25 {e0c+1u+tr} 0.5
++ {e0d} 0.5 {e0d+tr} 2.375 {e0d+40n} 2.375 {e0d+40n+tr} 4.25)
+rvid vid_src vin 200
+
+* CHANNEL AND COLUMN
+xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel
+xcol near far 0 column_load
+
+.tran 1n {e0d+5.9u}
+.control
+set num_threads=1
+save v(far) v(near) v(vin) v(xdut.h) v(xdut.xcore.xsample.a) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
+run
+set wr_singlescale
+wrdata channel.dat v(vin) v(xdut.h) v(near) v(far)
+meas tran far4v25 avg v(far) from={e0b+5.6u} to={e0b+5.9u}
+meas tran far0v5 avg v(far) from={e0c+5.6u} to={e0c+5.9u}
+meas tran far2v375 avg v(far) from={e0d+5.6u} to={e0d+5.9u}
+let err_4v25_mv = (far4v25 - 4.25)*1000
+let err_0v5_mv = (far0v5 - 0.5)*1000
+let err_2v375_mv = (far2v375 - 2.375)*1000
+print err_4v25_mv
+print err_0v5_mv
+print err_2v375_mv
+let error_mv = err_4v25_mv
+print error_mv
+let error_mv = err_0v5_mv
+print error_mv
+let error_mv = err_2v375_mv
+print error_mv
+.endc
+.end

@@ -1,0 +1,35 @@
+* Jacaranda-Hold output offset: one 2.375 V line from power-up
+.include ../cells/channel.sp
+.include seq_rtl_view.sp
+.include column_load.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* LINE TIMING
+.param tl=6u te=1.01u tr=2n
+
+.include line_drive.sp
+
+* CLOCK
+* Rising edges fall on 10 ns + k * 20 ns, so every line's e0 is a rising edge.
+vclk clk_src 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_src clk 50
+cclk clk 0 5f
+
+* VIDEO
+vvid vid_src 0 pwl(0 0.5 {te} 0.5 {te+tr} 2.375 {te+40n} 2.375 {te+40n+tr} 4.25)
+rvid vid_src vin 200
+
+* CHANNEL AND COLUMN
+xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel
+xcol near far 0 column_load
+
+.tran 1n {te+5.9u}
+.control
+set num_threads=1
+save v(far)
+run
+meas tran held avg v(far) from={te+5.6u} to={te+5.9u}
+let offset_mv = (held - 2.375)*1000
+print offset_mv
+.endc
+.end

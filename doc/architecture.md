@@ -1,0 +1,232 @@
+# Jacaranda-Hold architecture
+
+Jacaranda-Hold is one column channel of a TFT source driver. It samples a video level in a
+40 ns pixel slot, removes its own switch pedestal during the next 4 us line blank with the
+autocharge-compensated sample-and-hold (ACC-SH) scheme of Shima et al. ("Principle and
+Applications of an Autocharge-Compensated Sample and Hold Circuit", Sections IV and V), and
+drives the held level into a 100 pF, 2 kohm distributed column line. It is built on SKY130 with
+nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1, from a 5 V analog supply and a 1.8 V logic
+supply.
+
+## Block diagram
+
+```
+ clk,rst_n,slot,blank          s1..s4, s1n..s4n            phi1/phi1b ... phi4/phi4b
+ ───────────────────► sequencer ────────────────► phase_gen ───────────────────────┐
+                      (SV, sky130_fd_sc_hd)       3 level_shift, 2 phase_drv,       │
+                                                  1 phase_drv_slow ◄── islow        │
+                 ┌─────────────────────────── acc_core (drawn) ─────────────────────▼─┐
+ vin ──[200 ohm]─┼─ SW1 ──a── SW2 ──h──┬─► buf_input (+)                               │
+  (bench)        │          │        │ │   N-SF, P-SF on each input, N pair, P pair   │
+                 │         C1       C2 │   ◄── fb (−)                                 │
+                 │          └── SW3 ◄──┼──── out                                      │
+                 └────────────────────────────────┬───────────────────────────────────┘
+                                  4 pair currents ▼
+ ibias ─► bias_mirror ─► bias lines ─► buf_output: summing, unity inverting stage,
+                                        class-AB output, Miller compensation ──► out ─► column
+                                                                   └──► fb (unity feedback)
+```
+
+## Operation
+
+The channel rests in offset-free hold: SW2 on, SW1 and SW3 off, C1 and C2 joined at the
+buffer input. A driver tells each channel when its pixel is on the video line, as the
+shift-register bit of each channel does in the paper's driver, so the channel takes a `slot`
+token besides the clock, the blank strobe and the bias that the specification lists. Slot is
+synchronous to clk and is high for the one clock period before the channel's pixel. The pixel is
+then on the video line for 40 ns, from edge e0 to edge e2, with 2 ns edges.
+
+| Step | Switches | When, at 50 MHz | What it does |
+|---|---|---|---|
+| 1 | SW1 on (SW2 on), boost on | rising edge e0, the first that sees slot high after it was low | C1 and C2 track vin through SW1; the h-side followers run at boosted current |
+| 1b | boost off | rising edge e1 = e0 + 20 ns | the h-side followers settle at their normal current before SW2 opens |
+| 2 | SW2 off | falling edge e0 + 30 ns | the sample instant, 10 ns inside the pixel; half of SW2's charge lands on C2 |
+| 3 | SW1 off | rising edge e2 | C1 is left at vin plus SW1's charge, which step 4 overwrites |
+| 4 | SW3 on | first edge after blank's rising edge is seen through two flip-flops, after step 3 | the buffer copies V(h) plus its offset onto C1 |
+| 5 | SW3 off, slow edge | step 4 + 125 edges (2.5 us) | SW3's charge drains back into the low-impedance output |
+| 6 | SW2 on | step 5 + 50 edges (1.0 us) | the reformed channel takes its charge back from C1 and C2 equally |
+
+Step 6 ends at most 179 edges (3.58 us) after blank rises, which leaves 0.4 us inside the 4 us
+window. The counts are RTL parameters, set from the settling measured at the slow corners. The
+sample itself runs for the whole 40 ns pixel: tracking starts at the pixel's edge and has 28 ns
+before SW2 opens, whatever the drive delay of 1 to 4 ns adds.
+
+Logic rules:
+
+- Slot acts on its rising edge only. A slot held high, or seen again on the next edge, starts
+  nothing more, and a slot during steps 2 to 6 is ignored.
+- Blank may be asynchronous. Its rising edge, after two flip-flops, sets a pending flag that
+  step 4 takes once step 3 is done. A blank with no sample taken since the last step 6 does
+  nothing, so SW2 stays on, and a second blank during steps 4 to 6 is ignored.
+- A blank shorter than the sequence does not cut it, because step 6 must come.
+- Reset gives hold (s2 on, s1 and s3 off) and keeps it until a slot. All six outputs come
+  straight from flip-flops, so no decode glitch reaches a switch.
+
+## Why it works, and what is left
+
+With C2' = C2 + Cin(h), SW2's channel charge Q2 split as alpha into C2, and a buffer with output
+offset Vos and loop gain A, the merged node after step 6 is
+
+    V(h) = Vin + alpha*Q2/C2' + C1*(Vos - V/A)/(C1 + C2') - Q2/(C1 + C2')
+
+and the output is V(h) + Vos - V/A. With alpha = 1/2 and C1 = C2', the pedestal cancels exactly.
+What remains, and must fit the 5 mV held-error row, is:
+
+- the buffer offset, which appears at the output as (1 + C1/(C1 + C2')) * Vos, about 1.5 Vos;
+- (alpha - 1/2) * Q2/C1, set by SW2's fall time and the impedances on its two sides;
+- the C1 against C2' mismatch times half the pedestal, which grows where an input follower cuts off
+  near a rail and Cin steps;
+- SW3's own charge, which the slow edge returns to the buffer output;
+- unfinished tracking in the 40 ns sample and unfinished copying while SW3 is on.
+
+SW1's charge does not matter, because step 4 overwrites C1. So SW1 is made large for the tracking
+bandwidth and SW2 is kept just large enough, which keeps Q2 and its residues small. The NMOS
+side of SW2 carries most of the mid-scale conductance, because it has no charge at 4.25 V. The
+split curve of a lone 5 V switch against gate fall time, from 1 ns to 1 us
+(`make charge-split`), sets SW2's edge.
+
+The shares of the 5 mV row, each at its worst level and corner, are:
+
+| Residue | Share |
+|---|---|
+| Buffer systematic offset, 0.5 mV at the input, times 1.5 | 0.75 mV |
+| Gain error 1.5 V/A at 4.25 V, with A of 80 dB | 0.64 mV |
+| (alpha - 1/2) times 2 pedestals, with alpha within 0.025 of 1/2 | 0.60 mV |
+| C1 against C2' within 8 %, times half the pedestal | 0.50 mV |
+| SW3's charge, with its slow edge | 0.30 mV |
+| phi to phibar skew of 0.5 ns | 0.30 mV |
+| Tracking in 28 ns after a 3.75 V step | 0.30 mV |
+| Copy while SW3 is on, and droop over one line | 0.15 mV |
+| h-side follower charge after the boost ends | not budgeted; measured in the residue run |
+| Sum, leaving 1.46 mV of margin | 3.54 mV |
+
+## Change from the reviewed plan: the follower boost
+
+The plan's buffer had no way to move its h-side input followers quickly. A study deck
+(`benches/dev/follower_slew.sp`, tt) held 0.5 V and then sampled 4.25 V: the P follower on h,
+with 5 uA and its well on its source, was still slewing when SW2 opened, and its remaining rise
+shifted the floating hold node by +84 mV (-10 mV for the falling step). Step 4 copies that shift
+onto C1, so compensation keeps it. We therefore added a fourth phase. The sequencer raises s4 with
+s1 at e0 and drops it one clock later at e1; its level shifter and driver give phi4 and phi4b, and
+switched current sources in buf_input boost both h-side followers while phi4 is high. The boost
+ends about 10 ns before SW2 opens, so the followers settle at their normal current first. The
+ports of sequencer, phase_gen, acc_core and buf_input carry the new phase. The fb-side followers
+are not boosted, and the boost costs no power worth counting (20 ns a line). The remaining shift
+is a residue of its own in the held-error table.
+
+## Blocks and ports
+
+Each leaf is one SPICE file in `cells/`. `phase_gen.sp` and `channel.sp` only connect leaves,
+and benches include them. acc_core is the block that is drawn, so it holds the sampling network
+and the matched input devices of the buffer.
+
+| Block | Contents | Ports |
+|---|---|---|
+| sample_net | SW1, SW2, SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
+| buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
+| acc_core | sample_net and buf_input | vin h fb out phi1..phi4b in1 in2 ip1 ip2 nb pb vdd vss |
+| buf_output | summing loads, unity inverting stage, class-AB output, Miller capacitors | in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss |
+| bias_mirror | diode from ibias, mirrors to every bias line | ibias nb pb ncas pcas islow vdd vss |
+| level_shift | cross-coupled 1.8 V to 5 V shifter, 5 V devices only | in inb out outb vdd vss |
+| phase_drv | matched phi and phibar drivers | in inb phi phib vdd vss |
+| phase_drv_slow | as phase_drv, turn-off edge limited by islow | in inb phi phib islow vdd vss |
+| phase_gen | four level_shift, three phase_drv (phi1, phi2, phi4), one phase_drv_slow (phi3) | s1 s1n s2 s2n s3 s3n s4 s4n phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b islow vdd vss |
+| sequencer | RTL, `rtl/sequencer.sv` | clk rst_n slot blank s1 s2 s3 s4 s1n s2n s3n s4n |
+
+The channel's own ports:
+
+| Port | Range | Source or load in benches |
+|---|---|---|
+| vin | 0.5 to 4.25 V | 200 ohm source, 2 ns edges |
+| out | 0.5 to 4.25 V | column line, 20 sections of 100 ohm and 5 pF (`benches/column_load.sp`) |
+| clk, rst_n, slot, blank | 0 / vddl | clock at 50 MHz, 200 ps edges, through 50 ohm |
+| ibias | about 1 V | 10 uA into the channel's diode |
+| vdd | 4.75 to 5.25 V | corner's vdd |
+| vddl | 1.6 to 1.95 V | corner parameter vddl |
+
+The sequencer's eight outputs are true and complementary, so each level shifter needs no 1.8 V
+inverter. In transient benches the sequencer runs as RTL in Icarus through d_cosim, and its
+outputs reach the level shifters through kit buffer cells simulated as transistors, so that no
+ideal source drives an analog block. The power bench runs the synthesised sequencer as kit cells.
+
+## Budgets
+
+| Quantity | Budget | Reason |
+|---|---|---|
+| C1, C2 | 2.0 pF each, C1 = C2 + Cin(2.375 V) | kT/C 45 uV; tracking |
+| Tracking time constant (Rs + R1)(C1 + C2) + R2*C2 | at most 2.9 ns, worst corner and level | 9.4 time constants in 28 ns leave 0.3 mV of a 3.75 V step; about 55 MHz |
+| SW2 pedestal before compensation | at most 12 mV at any level and corner | residues of 0.6 and 0.5 mV |
+| Cin step between 2.375 V and either end | at most 8 % of C2 | C1 against C2' share |
+| phi to phibar skew | at most 0.5 ns | paper, Fig. 8 |
+| SW3 turn-off ramp | 0.5 to 1.0 us at every corner | ends before step 6 |
+| Buffer open-loop gain | at least 80 dB at 0.5 and 4.25 V, every corner | gain share 0.64 mV |
+| Buffer systematic offset | at most 0.5 mV over the range | 0.75 mV at the output |
+| Buffer offset sigma at 2.375 V | at most 2.0 mV | 3.0 mV at the output, so a 30-sample estimate stays under 4 mV |
+| Matched input devices | NMOS 60 um2, PMOS 120 um2 or more per device; loads and follower sources at least as large, at higher overdrive | kit mismatch 8.2 and 12 mV um per device; the N follower's gain of about 0.75 scales the P pair's offset up |
+| P followers | bulk tied to source, each in its own n-well | removes body effect from the P path |
+| Input stage gm | within a factor of 1.5 over 0.5 to 4.25 V | crossover holds at the ends and margin holds at mid-scale |
+| Loop crossover with the column load | at least 1.1 MHz at 0.5 and 4.25 V | step 4 settles to 0.2 mV in 2.5 us after slewing |
+| Slew at the far end | at least 3 V/us | 3.75 V in 1.25 us |
+| Class-AB quiescent current | about 45 uA | output gm near 1.3 mS against the column's admittance |
+| Phase margin | 60 degrees design target at 2.375 V, column and 1 pF loads | row is 55 |
+| Level shifter | flips with a pull-down to pull-up current ratio of 2 or more at ss, -40 C, vdd 5.25 V, vddl 1.6 V | that crossing lies in no corner |
+
+Power at the typical corner, against the 1 mW row:
+
+| Part | Current at 5 V | Power |
+|---|---|---|
+| Input followers (4 by 5 uA) and pair tails (2 by 6 uA) | 32 uA | 160 uW |
+| Summing and inverting stages | 22 uA | 110 uW |
+| Class-AB quiescent | 45 uA | 225 uW |
+| Bias mirror, including the 10 uA reference | 15 uA | 75 uW |
+| Phase generator, sequencer and clock at 1.8 V | | 60 uW |
+| Total | | 630 uW |
+
+## Benches and sign-off
+
+`signoff/jacaranda.toml` includes the locked `signoff/jacaranda.limits.toml` and lists the leaves
+(acc_core with its schematic files `acc_core.sp`, `sample_net.sp` and `buf_input.sp`, buf_output,
+bias_mirror, level_shift, phase_drv, phase_drv_slow). Benches are plain ngspice decks unless
+marked as commands. A line is 6 us in every line bench except settle (10 us) and power (20 us).
+The video is a pixel stream: the pixels before and after the channel's own sit at the far end of
+the range, so a late or early sample shows.
+
+| Bench | What it runs | Figures | Rows |
+|---|---|---|---|
+| channel | whole channel and logic, lines at 4.25, 0.5, 2.375 V, each after a far level | err_0v5_mv, err_2v375_mv, err_4v25_mv, error_mv | held_error_*, function_typical, function_corners |
+| levels | nine levels 0.5 to 4.25 V, in alternating order; later a command that also runs the block simulations and the SV model | inl_mv, agree_mv | inl, model_agreement |
+| offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
+| settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
+| stability | AC, loop broken at fb, input at 0.5, 2.375, 4.25 V | pm_column_deg, pm_1pf_deg | phase_margin_* |
+| power | one 20 us line, sequencer as kit cells | power_mw | power |
+| track | AC with SW1 and SW2 held on, input at 2.375 V | bw_mhz | tracking_bw (stretch) |
+| droop | sample, then 50 us of hold with vin at the far rail, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
+| seqbench, seqreset, flow | commands, once: Icarus benches and the OpenROAD flow | failures, unknown_outputs, slacks, violations | sequencer_*, flow_* |
+
+Five corners cover the range: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C) for headroom, ss_hot
+(4.75 V, 85 C) for speed, ff_cold (5.25 V, -40 C) for stability, ff_hot (5.25 V, 85 C) for
+leakage. Each sets vddl to the sky130_fd_sc_hd Liberty voltage of its process. Crossings that no
+corner holds (slow and cold at 5.25 V with 1.6 V logic, fast and hot at 4.75 V, passives against
+transistors) are run once per block outside CI.
+
+CI must stay near 30 minutes on 8 cores, which is 240 CPU minutes. One 6 us line of the channel
+at the worst corner must take at most half a CPU minute. Then the benches take about 110 CPU
+minutes, faults, the flow and the drawn core's checks about 60 more. Faults aim at channel and
+stability, the shortest benches.
+
+## Layout
+
+acc_core is drawn by one klayout.db script. C1 and C2 are a common-centroid array of equal MIM
+units with a ring of dummies, and Cin is made up by extra unit area on C1. The follower pairs and
+differential pairs are each drawn as common-centroid quads with dummies. The drawn cell then gets
+its layout key in `signoff/jacaranda.toml`, loses its estimated wire loads, and gets its own
+`signoff/acc_core.toml` of kind analog with one row on it alone.
+
+## Risks
+
+- Phase margin with both a 1 pF and a 100 pF distributed load, inside the power budget.
+- Level shifters at ss, -40 C, where 5 V NMOS pull-downs have about 0.7 V of gate drive.
+- The pedestal against tracking trade in SW2, which sets two residues.
+- Offset sigma: the 1.5 gain on Vos leaves little room. Swapping the buffer's inputs between
+  steps 4 and 6 would turn it into 0.5 Vos, and stays a fallback. Its switches must not sit on
+  h, whose charge nothing compensates.

@@ -15,6 +15,13 @@ channel-typical: all
 	$(SIGNOFF) sim signoff/jacaranda.toml channel --corner tt
 	$(PYTHON) tools/plot_channel.py $(BUILD)/signoff/jacaranda.sim.channel/spec/channel/tt/channel.dat doc/plots/channel_line.png
 
+# HELD-ERROR LEDGER
+# The channel bench at one corner, with each measured share of the held error.
+RESIDUE_CORNER ?= ss_cold
+residues: all
+	$(SIGNOFF) sim signoff/jacaranda.toml channel --corner $(RESIDUE_CORNER)
+	$(PYTHON) tools/residues.py $(BUILD)/signoff/jacaranda.sim.channel/spec/channel/$(RESIDUE_CORNER)/channel.dat
+
 # TESTS
 test: test-rtl test-python
 

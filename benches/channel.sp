@@ -36,8 +36,11 @@ xcol near far 0 column_load
 set num_threads=1
 save v(far) v(near) v(vin) v(xdut.h) v(xdut.xcore.xsample.a) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
 run
+
+* Waveforms for the plot and the residue ledger: time vin h a near far phi1 phi2 phi3.
 set wr_singlescale
-wrdata channel.dat v(vin) v(xdut.h) v(near) v(far)
+wrdata channel.dat v(vin) v(xdut.h) v(xdut.xcore.xsample.a) v(near) v(far) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
+
 meas tran far4v25 avg v(far) from={e0b+5.6u} to={e0b+5.9u}
 meas tran far0v5 avg v(far) from={e0c+5.6u} to={e0c+5.9u}
 meas tran far2v375 avg v(far) from={e0d+5.6u} to={e0d+5.9u}

@@ -14,8 +14,8 @@ LEVEL = 4.25
 
 
 def main(source, target):
-    table = read_table(source, 5)
-    time, vin, hold, near, far = table.T
+    table = read_table(source, 9)
+    time, vin, hold, _, near, far = table.T[:6]
     window = (time > E0 - 0.2e-6) & (time < E0 + 5.9e-6)
     if window.sum() < 100:
         raise MeasureError(f"{source}: the 4.25 V line is missing")

@@ -9,6 +9,7 @@
 * held level at 0.5 V; lines 1 to 3 are measured.
 .param tl=6u te=1.01u tr=2n
 .param e0a={te} e0b={te+tl} e0c={te+2*tl} e0d={te+3*tl}
+.csparam e0b={e0b} e0c={e0c} e0d={e0d}
 
 .include line_drive.sp
 
@@ -34,12 +35,12 @@ xcol near far 0 column_load
 .tran 1n {e0d+5.9u}
 .control
 set num_threads=1
-save v(far) v(near) v(vin) v(xdut.h) v(xdut.xcore.xsample.a) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
+save v(far) v(near) v(vin) v(xdut.h) v(xdut.xcore.a) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
 run
 
 * Waveforms for the plot and the residue ledger: time vin h a near far phi1 phi2 phi3.
 set wr_singlescale
-wrdata channel.dat v(vin) v(xdut.h) v(xdut.xcore.xsample.a) v(near) v(far) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
+wrdata channel.dat v(vin) v(xdut.h) v(xdut.xcore.a) v(near) v(far) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3)
 
 meas tran far4v25 avg v(far) from={e0b+5.6u} to={e0b+5.9u}
 meas tran far0v5 avg v(far) from={e0c+5.6u} to={e0c+5.9u}

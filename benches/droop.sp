@@ -7,6 +7,7 @@
 * LINE TIMING
 * One slot and one blank only; the clock stops once the switch sequence has ended.
 .param tl=200u te=1.01u tr=2n tstop={te+4.49u}
+.csparam te={te}
 
 .include line_drive.sp
 

@@ -6,6 +6,7 @@
 
 * LINE TIMING
 .param tl=6u te=1.01u tr=2n
+.csparam te={te}
 
 .include line_drive.sp
 

@@ -7,6 +7,7 @@
 * LINE TIMING
 .param tl=20u te=1.01u tr=2n
 .csparam supply={vdd} logic_supply={vddl}
+.csparam te={te}
 
 .include line_drive.sp
 

@@ -1,3 +1,5 @@
+.include phase_gen.sp
+
 .subckt channel vin out clk rst_n slot blank ibias vdd vddl vss
 xseq clk rst_n slot blank s1 s2 s3 s4 s1n s2n s3n s4n vddl vss sequencer
 

@@ -1,0 +1,73 @@
+Buffer loop gain and phase margin, column and 1 pF loads
+* Loop broken at fb by a series injection source, so the DC loop stays closed
+
+.include column_load.sp
+
+.subckt stability_buffer vin out fb vdd
+* SW1 and SW2 held on, so h sees the source through 200 ohm and the switches with C1 and C2
+rs vin vs 200
+vphi1 phi1 0 {vdd}
+vphi1b phi1b 0 0
+vphi2 phi2 0 {vdd}
+vphi2b phi2b 0 0
+vphi3 phi3 0 0
+vphi3b phi3b 0 {vdd}
+vphi4 phi4 0 0
+vphi4b phi4b 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 100meg
+xslow islow islow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the slow driver's diode
+xcore vs h fb out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd 0 acc_core
+xout in1 in2 ip1 ip2 out nb pb ncas pcas vdd 0 buf_output
+xbias ibias nb pb ncas pcas islow vdd 0 bias_mirror
+.ends stability_buffer
+
+vdd vdd 0 {vdd}
+vh vin 0 2.375
+
+* COLUMN LOAD
+xcol vin outc fbc vdd stability_buffer
+vinjc fbc outc dc 0 ac 1
+xline outc farc 0 column_load
+
+* 1 PF LOAD
+xone vin outp fbp vdd stability_buffer
+vinjp fbp outp dc 0 ac 1
+cone outp 0 1p
+
+.control
+set num_threads=1
+foreach level 0.5 2.375 4.25
+  alter vh dc = $level
+  ac dec 40 1 1g
+  let loop_column = -v(outc)/v(fbc)
+  let loop_1pf = -v(outp)/v(fbp)
+  let column_db = db(loop_column)
+  let one_db = db(loop_1pf)
+  let column_deg = 180/pi*cph(loop_column)
+  let one_deg = 180/pi*cph(loop_1pf)
+  let gain_db = column_db[0]
+  print gain_db
+
+  * A failed meas keeps its value from the previous level, so each crossover
+  * starts from a sentinel and its figures are printed only when it was found
+  let ugf_column_hz = -1
+  let ugf_1pf_hz = -1
+  meas ac ugf_column_hz when column_db=0 fall=1
+  meas ac ugf_1pf_hz when one_db=0 fall=1
+  if ugf_column_hz > 0
+    meas ac phase_column_deg find column_deg at=ugf_column_hz
+    let pm_column_deg = 180 + phase_column_deg
+    let ugf_column_mhz = ugf_column_hz/1e6
+    print pm_column_deg ugf_column_mhz
+  end
+  if ugf_1pf_hz > 0
+    meas ac phase_1pf_deg find one_deg at=ugf_1pf_hz
+    let pm_1pf_deg = 180 + phase_1pf_deg
+    let ugf_1pf_mhz = ugf_1pf_hz/1e6
+    print pm_1pf_deg ugf_1pf_mhz
+  end
+  destroy all
+end
+.endc
+.end

@@ -57,6 +57,6 @@ let shift_down_mv = (down_end - down_open)*1e3
 let shift_up_plain_mv = (upn_end - upn_open)*1e3
 let shift_down_plain_mv = (downn_end - downn_open)*1e3
 print shift_up_mv shift_down_mv shift_up_plain_mv shift_down_plain_mv
-wrdata boost_waves.txt v(h_up) v(h_down) v(xup.xin.sph) v(xup.xin.snh) v(xdown.xin.sph) v(xdown.xin.snh) far_up far_down v(xdown.nb) v(xdown.pb) v(xdown.xin.dph) v(xdown.xin.tp) v(xdown.xin.tn) v(xdown.xin.spf) v(out_down) v(xup.nb)
+wrdata boost_waves.txt v(h_up) v(xup.xin.sph) v(xup.xin.snh) v(xup.pb) v(xup.nb) v(xup.xin.dnh) v(xup.xin.dph) v(h_down) v(xdown.xin.sph) v(xdown.xin.snh) v(xdown.pb) v(xdown.nb) v(xdown.xin.dnh) v(xdown.xin.dph)
 .endc
 .end

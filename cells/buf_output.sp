@@ -1,0 +1,37 @@
+* Rail-to-rail buffer output: folded-cascode summing, class-AB control and output stage
+.subckt buf_output in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss
+
+* TOP SOURCES AND CASCODES
+xmpta in2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=47.25 l=9 ad=13.7 as=13.7 pd=95.08 ps=95.08 $ 7 uA, 425 um2 so its mismatch stays under the pair's
+xmptb in1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=47.25 l=9 ad=13.7 as=13.7 pd=95.08 ps=95.08 $ matched to xmpta
+xmpca ga pcas in2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vsg
+xmpcb gp pcas in1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vsg
+
+* FLOATING CLASS-AB CONTROL
+xmpfa gb ab_p ga vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of xmpab for the mirror branch
+xmnfa ga ab_n gb vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of xmnab for the mirror branch
+xmpab gn ab_p gp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ class-AB control, wide so the quiescent current holds as the fold current moves
+xmnab gp ab_n gn vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ class-AB control, wide so the quiescent current holds as the fold current moves
+
+* BOTTOM CASCODES AND MIRROR
+xmnca gb ncas ip2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vgs
+xmncb gn ncas ip1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vgs
+xmnba ip2 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, 150 um2 at 0.5 V overdrive
+xmnbb ip1 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmnba
+
+* CLASS-AB BIAS STACKS
+xmpd1 k1 k1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ xmpo over 15, sets the quiescent current near 45 uA
+xmpd2 ab_p ab_p k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of xmpab
+xmnsk ab_p nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.75 l=4.5 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ 2.5 uA
+xmnd1 k2 k2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ xmno over 15, sets the quiescent current near 45 uA
+xmnd2 ab_n ab_n k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of xmnab
+xmpsk ab_n pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16.9 l=9 ad=4.901 as=4.901 pd=34.38 ps=34.38 $ 2.5 uA
+
+* OUTPUT STAGE
+xmpo out gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ 45 uA quiescent, 0.65 mS
+xmno out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 45 uA quiescent, 0.65 mS
+
+* MILLER COMPENSATION
+xcmp in1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
+xcmn ip1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
+.ends buf_output

@@ -31,6 +31,7 @@ def ledger(waves, level, e0, end):
         return later[0]
 
     opening = first(crossings(time, waves["phi2"], threshold, rising=False), e0, "SW2 opening")
+    closed = first(crossings(time, waves["phi2"], 0.05 * high, rising=False), e0, "SW2 fully off") + 1e-9
     copy_start = first(crossings(time, waves["phi3"], threshold, rising=True), opening, "SW3 closing")
     copy_end = first(crossings(time, waves["phi3"], 0.95 * high, rising=False), copy_start, "SW3 turn-off")
     reform = first(crossings(time, waves["phi2"], threshold, rising=True), copy_end, "SW2 closing")
@@ -40,7 +41,9 @@ def ledger(waves, level, e0, end):
 
     before_open = opening - 0.5e-9
     track = at("h", before_open) - level
-    pedestal = at("h", copy_start - 5e-9) - at("h", before_open)
+    pedestal = at("h", closed) - at("h", before_open)
+    drift_copy = at("h", copy_end) - at("h", closed)
+    drift_after = at("h", reform - 20e-9) - at("h", copy_end)
     offset_copy = at("near", copy_end) - at("h", copy_end)
     copy = at("a", copy_end) - at("near", copy_end)
     charge_sw3 = at("a", reform - 20e-9) - at("a", copy_end)
@@ -50,8 +53,11 @@ def ledger(waves, level, e0, end):
         "buffer offset copied onto C1": C1_SHARE * offset_copy,
         "unfinished copy while SW3 is on": C1_SHARE * copy,
         "SW3 charge after its slow edge": C1_SHARE * charge_sw3,
-        "compensation residue (alpha, C1 against C2', skew, follower charge)":
-            held - track - C1_SHARE * (offset_copy + copy + charge_sw3),
+        "hold-node drift from SW2 off to the copy's end (h-side followers)": drift_copy,
+        "hold-node drift from the copy's end to step 6, half": (1 - C1_SHARE) * drift_after,
+        "compensation residue (alpha, C1 against C2', skew)":
+            held - track - drift_copy - (1 - C1_SHARE) * drift_after
+            - C1_SHARE * (offset_copy + copy + charge_sw3),
         "buffer offset and gain at the output": at("near", end) - at("h", end),
         "column line, far end against near end": at("far", end) - at("near", end),
     }

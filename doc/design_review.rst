@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases by hand. Every
+finding below was checked, and the plan or the design was changed at its cause. No limit was
+eased. Each row names the test or run that now covers it. Figures quoted here come from the
+runs named beside them, on the schematic.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Step 1 acted on the first edge that saw slot, so SW2 opened 40 ns plus the drive delay
+       after it. With a neighbouring pixel 3.75 V away, h had already moved 0.3 to 1.8 V toward
+       the neighbour. A bench with a flat video level could not see it.
+     - high
+     - Slot is high for the clock period before the pixel. SW1 closes at e0, SW2 opens on the
+       falling edge 30 ns into the 40 ns pixel and SW1 opens at its end. The tracking budget is
+       2.9 ns for the 28 ns left.
+     - channel bench, a pixel stream whose neighbours sit at the far end of the range, at all
+       five corners (rows ``function_typical``, ``function_corners``, ``held_error_*``)
+   * - R2
+     - A slot held high restarted the sequence, and blank had no pending flag. With slot tied
+       to a 4 us blank a second sample was taken 3.5 us in, and its step 6 fell into the next
+       active line.
+     - medium
+     - Slot acts on its rising edge only. Blank passes two flip-flops and sets a pending flag
+       that step 4 takes after step 3. Every output comes from a flip-flop.
+     - Icarus test ``tests/rtl/tb_sequencer.sv`` (``make test-rtl``): normal line, slot held,
+       slot repeated, slot with blank, blank in step 1, blank without a sample, short blank,
+       second blank, slot during steps 2 to 6, reset in step 4
+   * - R3
+     - At 20 uA of class-AB current the output gm (about 0.6 mS) against the column's admittance
+       gave 51 to 56 deg at mid-scale, and the step-4 copy left 1.5 mV on C1 at the range ends.
+     - high
+     - Class-AB quiescent current near 45 uA, crossover at least 1.1 MHz at the range ends,
+       input gm within a factor of 1.5 over the range, step 4 lengthened to 2.5 us.
+     - stability bench at 0.5, 2.375 and 4.25 V and all five corners, column and 1 pF loads
+       (rows ``phase_margin_column``, ``phase_margin_1pf``); settle and channel benches
+   * - R4
+     - The held-error shares did not add up. At 75 dB the gain term alone was 1.13 mV at 4.25 V,
+       and the sum reached 4.3 mV before SW3 and skew had a share.
+     - medium
+     - Gain at least 80 dB at the range ends, pedestal at most 12 mV, Cin step at most 8 % of
+       C2, and a signed share table that sums to 3.54 mV.
+     - ``make residues RESIDUE_CORNER=ss_hot``, the measured ledger of each line of the channel
+       bench (see below)
+   * - R5
+     - The offset sigma left no room for loads, follower body effect and the 30-sample
+       estimate. The N follower's gain of about 0.75 scales the P pair's offset up.
+     - medium
+     - Buffer sigma budget 2.0 mV (3.0 mV at the output). Matched devices of at least 60 and
+       120 um2, loads and sources as large. P followers with their bulk on their source.
+     - offset bench, 30 fixed seeds at tt (row ``offset_sigma``); ``make offset-shares``, the
+       buffer alone with each device group's measured share (``doc/offset_shares.md``)
+   * - R6
+     - At one CPU minute a line the benches needed about 250 CPU minutes against 240, and the
+       power bench with kit cells could exceed a run's 30-minute limit.
+     - medium
+     - Half a CPU minute a line, droop at two corners with the clock stopped, offset from one
+       line, power from one line with the sequencer as kit cells.
+     - CPU time of each bench from the CI run, recorded in the README
+   * - R7
+     - The level shifter's worst case lay in no corner. At ss and -40 C the 5 V pull-down has
+       about 0.7 V of drive, while the cross-coupled PMOS is 20 to 30 % stronger at 5.25 V than
+       at 4.75 V, and no corner pairs 1.6 V logic with 5.25 V.
+     - medium
+     - Pull-down to pull-up current ratio of 2 or more at ss, -40 C, 5.25 V and 1.6 V.
+     - ``make crossing-ls``: ratio 4.07, and all four phases flip (see below)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The channel holds 0.5 V and samples 4.25 V. The h-side P follower (5 uA, its well on its
+       source, the N pair's gate on its source) slews at about 10 V/us and is still rising when
+       SW2 opens. Its remaining rise couples onto the floating hold node, and step 4 copies the
+       shift onto C1, so compensation keeps it. A study deck showed +84 mV.
+     - high
+     - A fourth phase (phi4) boosts both h-side followers for the first clock period of the
+       pixel, and the boost ends about 10 ns before SW2 opens. The hold-node drift that remains
+       is a share of its own in the residue ledger.
+     - channel bench (4.25 V after 0.5 V, all corners); ``make residues``, share "hold-node
+       drift from SW2 off to the copy's end"
+
+Runs behind this table
+----------------------
+
+Residue ledger, R4 and S1
+  ``make residues RESIDUE_CORNER=ss_hot``, the channel bench at ss_hot, the corner of the worst
+  held error. The ledger splits the held error of each line into measured shares.
+
+  ======================================================= ========= ========= =========
+  Share (mV)                                               4.25 V    0.5 V     2.375 V
+  ======================================================= ========= ========= =========
+  SW2 pedestal before compensation (not a share)           +2.507    -8.351    -3.338
+  tracking in the sample                                   -0.785    -0.389    -0.580
+  buffer offset copied onto C1                             -0.053    -0.011    -0.027
+  unfinished copy while SW3 is on                          +0.009    -0.003    -0.000
+  SW3 charge after its slow edge                           -0.009    -0.075    -0.095
+  hold-node drift, SW2 off to the copy's end               -2.134    -0.664    +0.142
+  hold-node drift, the copy's end to step 6, half          -0.040    -0.000    -0.000
+  compensation residue (alpha, C1 against C2', skew)       -0.018    +0.134    +0.028
+  buffer offset and gain at the output                     -0.133    -0.015    -0.053
+  column line, far end against near end                    +0.002    -0.000    +0.000
+  held error at the far end                                -3.160    -1.024    -0.586
+  ======================================================= ========= ========= =========
+
+  The compensation itself leaves less than 0.14 mV. The largest share is the hold-node drift at
+  4.25 V after a 0.5 V line: the h-side followers are still settling when SW2 opens, and h keeps
+  moving through the copy. It is the one share that the plan did not budget, and it depends on
+  the previous line.
+
+Level shifter crossing, R7
+  ``make crossing-ls`` at ss, -40 C, vdd 5.25 V and vddl 1.6 V: pull-down 396.4 uA against
+  pull-up 97.4 uA, a ratio of 4.07. All four phases flip, with on and off delays of 0.59 to
+  0.79 ns, and phi3's slow turn-off takes 526 ns.

@@ -97,8 +97,16 @@ The shares of the 5 mV row, each at its worst level and corner, are:
 | phi to phibar skew of 0.5 ns | 0.30 mV |
 | Tracking in 28 ns after a 3.75 V step | 0.30 mV |
 | Copy while SW3 is on, and droop over one line | 0.15 mV |
-| h-side follower charge after the boost ends | not budgeted; measured in the residue run |
-| Sum, leaving 1.46 mV of margin | 3.54 mV |
+| Sum of the planned shares, leaving 1.46 mV of margin | 3.54 mV |
+
+The boost added a residue that the plan did not have: the hold node drifts while the h-side
+followers finish settling after SW2 opens, and step 4 copies the drift onto C1. The residue run
+(`make residues RESIDUE_CORNER=ss_hot`) measures it at -2.13 mV at 4.25 V after a 0.5 V line,
+while the planned shares measure far below their budgets at that corner (the compensation
+residue, alpha with C1 against C2' and skew together, is -0.02 mV). The measured shares add up
+to the held error of -3.16 mV. We budget the drift at 2.2 mV until the follower settling is
+reworked, which spends the planned margin and 0.7 mV more, so the planned shares must keep
+their measured sizes. The ledger is in the design review notes.
 
 ## Change from the reviewed plan: the follower boost
 
@@ -111,8 +119,9 @@ s1 at e0 and drops it one clock later at e1; its level shifter and driver give p
 switched current sources in buf_input boost both h-side followers while phi4 is high. The boost
 ends about 10 ns before SW2 opens, so the followers settle at their normal current first. The
 ports of sequencer, phase_gen, acc_core and buf_input carry the new phase. The fb-side followers
-are not boosted, and the boost costs no power worth counting (20 ns a line). The remaining shift
-is a residue of its own in the held-error table.
+are not boosted. The boost draws about 100 uA in each follower for 20 ns a line, about 3 uW at
+5 V on a 6 us line, and the boost devices are off during the copy, so they add nothing to the
+offset. The remaining shift is a residue of its own in the held-error table.
 
 ## Blocks and ports
 

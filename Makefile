@@ -17,7 +17,7 @@ channel-typical: all
 
 # HELD-ERROR LEDGER
 # The channel bench at one corner, with each measured share of the held error.
-RESIDUE_CORNER ?= ss_cold
+RESIDUE_CORNER ?= ss_hot
 residues: all
 	$(SIGNOFF) sim signoff/jacaranda.toml channel --corner $(RESIDUE_CORNER)
 	$(PYTHON) tools/residues.py $(BUILD)/signoff/jacaranda.sim.channel/spec/channel/$(RESIDUE_CORNER)/channel.dat

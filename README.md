@@ -59,7 +59,8 @@ that what failed is on the pending list.
 
 Other targets: `make charge-split` (SW2's design basis, `doc/charge_split.md`), `make crossing-ls`
 (level shifter at ss, -40 C, 5.25 V, 1.6 V), `make residues` (held-error ledger at
-`RESIDUE_CORNER`, ss_cold by default), `make test` (Icarus sequencer test and Python tests).
+`RESIDUE_CORNER`, ss_hot by default, the corner of the worst held error), `make offset-shares` (the buffer alone at 2.375 V, each device group's share of its offset sigma,
+`doc/offset_shares.md`), `make test` (Icarus sequencer test and Python tests).
 
 ## CPU time per bench
 

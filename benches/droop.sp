@@ -16,7 +16,8 @@ vclk clk_run 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
 vgate clk_gate 0 pwl(0 1 {tstop} 1 {tstop+1n} 0)
 bclk clk_src 0 v=v(clk_run)*v(clk_gate)
 rclk clk_src clk 50
-cclk clk 0 5f
+* No capacitor on clk, whose only load here is the RTL view's input bridge. Behind 50 ohm a
+* few fF is a sub-picosecond pole that moves no edge and took 40 % of the solver's timepoints.
 
 * VIDEO
 vvid vid_src 0 pwl(0 4.25 {te} 4.25 {te+tr} 0.5 {te+40n} 0.5 {te+40n+tr} 4.25)

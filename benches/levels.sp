@@ -16,7 +16,8 @@
 * Rising edges fall on 10 ns + k * 20 ns, so every line's e0 is a rising edge.
 vclk clk_src 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
 rclk clk_src clk 50
-cclk clk 0 5f
+* No capacitor on clk, whose only load here is the RTL view's input bridge. Behind 50 ohm a
+* few fF is a sub-picosecond pole that moves no edge and took 40 % of the solver's timepoints.
 
 * VIDEO
 * Each pixel's neighbours sit at the far end of the range from it.

@@ -101,6 +101,60 @@ Second reading of the plan
      - channel bench (4.25 V after 0.5 V, all corners); ``make residues``, share "hold-node
        drift from SW2 off to the copy's end"
 
+Review of the power bench's window
+----------------------------------
+
+The power bench's change (a simulated window and a composed line, reltol 1e-3, no clock
+capacitor) and the measured drift budget were read by one reviewer with no part in them, who ran
+the window against whole lines with the RTL sequencer at tt, ss_cold and ff_hot. The
+composition matched the whole line within 0.06 uW at all three corners, and the hold power was
+stationary to 0.1 uW from 4.1 to 19.5 us after e0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The held-error table did not close. The planned shares (3.54 mV) plus a 2.2 mV drift
+       budget make 5.74 mV, and tracking measured -0.82 mV at ss_hot against 0.30 mV.
+     - medium
+     - The architecture now states that the row's margin rests on measured shares, lists the
+       worst measured share of each kind at all five corners, and names the two that exceed their
+       budgets. The drift must come down before the core is drawn.
+     - ``make residues`` at tt, ss_cold, ss_hot, ff_cold and ff_hot
+   * - W2
+     - The architecture cited a whole-line check that had not run, and gave sign-off's default
+       time-out as a fixed limit.
+     - medium
+     - The study bench ``power_line`` simulates the whole line at reltol 1e-4, and its figure is
+       recorded. The reason given is now CI's wall time.
+     - ``signoff sim study/study.toml power_line --corner tt``
+   * - W3
+     - The bench's 4.25 V pixel is not the worst line. Hold power at 2.375 V is 0.554 mW against
+       0.503 mW at 4.25 V, so a mid-range line draws more, although it charges the column less.
+     - low
+     - The pixel is 3.75 V, the highest line power of nine levels.
+     - ``signoff sim study/study.toml power_hold --corner tt --at level=...``
+   * - W4
+     - The window began 0.5 us before e0, where h still sits at 0.45 V from power-up and the
+       power is not that of hold. At tt the composed line read 10.6 uW low.
+     - low
+     - The window starts at e0, and hold is counted for 15.5 us.
+     - power bench, ``power_line`` study bench
+   * - W5
+     - The new comment on the clock called the sequencer's input its load, but in the RTL view
+       the clock feeds an event bridge with no capacitance. The README still quoted figures from
+       before the change.
+     - low
+     - Comments corrected. The README's figures and CPU times come from the CI run after the
+       change.
+     - README
+
 Runs behind this table
 ----------------------
 
@@ -111,17 +165,17 @@ Residue ledger, R4 and S1
   ======================================================= ========= ========= =========
   Share (mV)                                               4.25 V    0.5 V     2.375 V
   ======================================================= ========= ========= =========
-  SW2 pedestal before compensation (not a share)           +2.507    -8.351    -3.338
-  tracking in the sample                                   -0.785    -0.389    -0.580
+  SW2 pedestal before compensation (not a share)           +2.510    -8.354    -3.339
+  tracking in the sample                                   -0.821    -0.364    -0.542
   buffer offset copied onto C1                             -0.053    -0.011    -0.027
   unfinished copy while SW3 is on                          +0.009    -0.003    -0.000
   SW3 charge after its slow edge                           -0.009    -0.075    -0.095
-  hold-node drift, SW2 off to the copy's end               -2.134    -0.664    +0.142
-  hold-node drift, the copy's end to step 6, half          -0.040    -0.000    -0.000
-  compensation residue (alpha, C1 against C2', skew)       -0.018    +0.134    +0.028
+  hold-node drift, SW2 off to the copy's end               -2.138    -0.663    +0.142
+  hold-node drift, the copy's end to step 6, half          -0.039    -0.000    -0.000
+  compensation residue (alpha, C1 against C2', skew)       -0.015    +0.131    +0.027
   buffer offset and gain at the output                     -0.133    -0.015    -0.053
   column line, far end against near end                    +0.002    -0.000    +0.000
-  held error at the far end                                -3.160    -1.024    -0.586
+  held error at the far end                                -3.197    -1.001    -0.548
   ======================================================= ========= ========= =========
 
   The compensation itself leaves less than 0.14 mV. The largest share is the hold-node drift at
@@ -133,3 +187,12 @@ Level shifter crossing, R7
   ``make crossing-ls`` at ss, -40 C, vdd 5.25 V and vddl 1.6 V: pull-down 396.4 uA against
   pull-up 97.4 uA, a ratio of 4.07. All four phases flip, with on and off delays of 0.59 to
   0.79 ns, and phi3's slow turn-off takes 526 ns.
+
+Buffer offset shares, R5
+  ``make offset-shares``, the buffer alone in unity feedback at 2.375 V and tt, 30 fixed seeds,
+  with each device's sensitivity to its own threshold draw. The buffer's own offset sigma is
+  2.39 mV against the 2.0 mV budget. The fold top sources (xmpta, xmptb) carry 33 % of the
+  variance, the P pair 16 %, the h/fb P followers 13 %, the fold bottom mirror 13 %, the N pair
+  12 % and the h/fb N followers 9 %. The method, the full table and its checks are in
+  ``doc/offset_shares.md``. The channel's ``offset_sigma`` row stays unmet and on the pending
+  list until the buffer is resized.

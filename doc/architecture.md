@@ -100,13 +100,25 @@ The shares of the 5 mV row, each at its worst level and corner, are:
 | Sum of the planned shares, leaving 1.46 mV of margin | 3.54 mV |
 
 The boost added a residue that the plan did not have: the hold node drifts while the h-side
-followers finish settling after SW2 opens, and step 4 copies the drift onto C1. The residue run
-(`make residues RESIDUE_CORNER=ss_hot`) measures it at -2.13 mV at 4.25 V after a 0.5 V line,
-while the planned shares measure far below their budgets at that corner (the compensation
-residue, alpha with C1 against C2' and skew together, is -0.02 mV). The measured shares add up
-to the held error of -3.16 mV. We budget the drift at 2.2 mV until the follower settling is
-reworked, which spends the planned margin and 0.7 mV more, so the planned shares must keep
-their measured sizes. The ledger is in the design review notes.
+followers finish settling after SW2 opens, and step 4 copies the drift onto C1. With the planned
+shares at their budgets, a drift budget of 2.2 mV would take the sum to 5.74 mV, so the table no
+longer closes on budgets alone. The row's margin rests on the measured shares. The residue ledger
+(`make residues`, channel bench on the schematic, run at all five corners) gives these worst
+shares:
+
+| Share | Worst measured | Level and corner | Budget |
+|---|---|---|---|
+| Hold-node drift, SW2 off to the copy's end | -2.14 mV | 4.25 V, ss_hot | not planned |
+| Tracking in the sample | -0.82 mV | 4.25 V, ss_hot | 0.30 mV |
+| Compensation residue (alpha, C1 against C2', skew) | +0.48 mV | 0.5 V, ff_hot | 1.40 mV |
+| Buffer offset and gain at the output | +0.30 mV | 4.25 V, ff_hot | 1.39 mV |
+| SW3's charge | -0.17 mV | 2.375 V, ff_hot | 0.30 mV |
+| Held error | -3.20 mV | 4.25 V, ss_hot | 5 mV row |
+
+Two shares exceed their budgets: tracking, and SW2's pedestal before compensation, which reaches
+-12.37 mV at 0.5 V at ff_hot against 12 mV (its residue is inside the compensation share above).
+The drift must come down before the core is drawn, because extraction adds capacitance on h and
+on the follower sources, which slows the settling that causes it.
 
 ## Change from the reviewed plan: the follower boost
 
@@ -207,7 +219,7 @@ the range, so a late or early sample shows.
 | offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
 | stability | AC, loop broken at fb, input at 0.5, 2.375, 4.25 V | pm_column_deg, pm_1pf_deg | phase_margin_* |
-| power | one 20 us line, sequencer as kit cells | power_mw | power |
+| power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.5 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |
 | track | AC with SW1 and SW2 held on, input at 2.375 V | bw_mhz | tracking_bw (stretch) |
 | droop | sample, then 50 us of hold with vin at the far rail, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
 | seqbench, seqreset, flow | commands, once: Icarus benches and the OpenROAD flow | failures, unknown_outputs, slacks, violations | sequencer_*, flow_* |
@@ -222,6 +234,28 @@ CI must stay near 30 minutes on 8 cores, which is 240 CPU minutes. One 6 us line
 at the worst corner must take at most half a CPU minute. Then the benches take about 110 CPU
 minutes, faults, the flow and the drawn core's checks about 60 more. Faults aim at channel and
 stability, the shortest benches.
+
+## Change from the reviewed plan: the power bench's window
+
+The plan simulated the whole 20 us power line with the sequencer as kit cells. The kit-cell
+sequencer (93 cells) costs about 100 to 170 CPU seconds a simulated microsecond, because every
+clock edge switches its clock tree and every timepoint evaluates some 1800 transistors. The whole
+line took more than the 30 minutes that sign-off gives one simulation by default, and alone it
+would have set CI's wall time past its 30-minute aim. We therefore simulate the line's active part
+only, from e0 to 4.5 us after it. That window holds the sample, steps 4 to 6 (which end 3.7 us
+after e0), the column's charge and its settling. After it the channel is in hold with the clock
+running, and its power repeats every clock period. The bench takes that hold power from the
+window's last 0.4 us (20 clock periods) and counts it for the remaining 15.5 us of the line:
+
+    P = (P_window * 4.5 us + P_hold * 15.5 us) / 20 us
+
+The time before e0 is not used, because the channel is still settling from power-up there. The
+pixel is 3.75 V after a 0.5 V line. A sweep of nine levels at tt with the RTL sequencer
+(`signoff sim study/study.toml power_hold --corner tt --at level=...`) put the highest line power
+there, 0.619 mW against 0.588 mW at 4.25 V, because the hold power is higher inside the range than
+at 4.25 V. The bench runs at reltol 1e-3, since its figure is an average over microseconds. The
+study bench `power_line` in `study/study.toml` simulates the whole line at reltol 1e-4 and checks
+the composition and the tolerance together (see the failure note on the power bench's time).
 
 ## Layout
 

@@ -196,3 +196,9 @@ Buffer offset shares, R5
   12 % and the h/fb N followers 9 %. The method, the full table and its checks are in
   ``doc/offset_shares.md``. The channel's ``offset_sigma`` row stays unmet and on the pending
   list until the buffer is resized.
+
+CPU time, R6
+  The CI run recorded in the README took 24.2 min of wall time on 8 cores and 90.5 CPU minutes.
+  The power bench (806 s) is the longest single run, after its window change. A channel line
+  took 40 s in that run, with eight simulations sharing the machine, and about 22 s alone, so
+  the half-minute aim holds only on an unshared machine.

@@ -25,26 +25,35 @@ The blocks, ports and budgets are in `doc/architecture.md`; the design-review ta
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated with `signoff sim` on
-`signoff/jacaranda.toml`; none comes from an extracted layout or the model.
+All figures are from the schematic (no block is drawn yet) and come from one CI run, `bash
+.ci/run` on a fresh clone of commit d021974, which runs `signoff run signoff/jacaranda.toml`
+(verdict SIGNOFF OPEN, the open rows being those in `signoff/pending`). None comes from an
+extracted layout or the model. Margin is the distance from the worst figure to the limit.
 
-| Row | Limit | Worst figure | Corner | Run |
+| Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| function_typical | within 5 mV | -0.674 mV | tt | `signoff sim signoff/jacaranda.toml channel --corner tt` |
-| function_corners | within 5 mV | -3.16 mV | ss_hot | `signoff sim ... channel stability settle levels droop --corner ss_cold,ss_hot,ff_cold,ff_hot` |
-| held_error_0v5 | within 5 mV | -1.024 mV | ss_hot | as above |
-| held_error_2v375 | within 5 mV | -0.586 mV | ss_hot | as above |
-| held_error_4v25 | within 5 mV | -3.16 mV | ss_hot | as above |
-| inl | at most 5.6 mV | 1.65 mV | ss_hot | as above |
-| settling | at most 5 us | 0.191 us | ff_hot | as above |
-| phase_margin_column | at least 55 deg | 57.8 deg | ff_hot | as above |
-| phase_margin_1pf | at least 55 deg | 68.6 deg | ff_cold | as above |
-| offset_sigma | at most 4 mV | 4.33 mV, unmet | tt, 30 samples | `signoff sim ... offset levels droop --corner tt` |
-| power | at most 1 mW | 0.602 mW | tt | `signoff sim signoff/jacaranda.toml power --corner tt` |
-| tracking_bw (stretch) | at least 40 MHz | 94.6 MHz | tt | `signoff sim signoff/jacaranda.toml track --corner tt` |
-| hold_droop (stretch) | at most 1 mV | 0.380 mV | ff_cold | corner run above |
+| function_typical | within 5 mV | -0.642 mV | tt | 4.36 mV |
+| function_corners | within 5 mV | -3.197 mV | ss_hot | 1.80 mV |
+| held_error_0v5 | within 5 mV | -1.001 mV | ss_hot | 4.00 mV |
+| held_error_2v375 | within 5 mV | -0.548 mV | ss_hot | 4.45 mV |
+| held_error_4v25 | within 5 mV | -3.197 mV | ss_hot | 1.80 mV |
+| inl | at most 5.6 mV | 1.705 mV | ss_hot | 3.90 mV |
+| settling | at most 5 us | 0.190 us | ff_hot | 4.81 us |
+| phase_margin_column | at least 55 deg | 57.8 deg | ff_hot | 2.8 deg |
+| phase_margin_1pf | at least 55 deg | 68.6 deg | ff_cold | 13.6 deg |
+| offset_sigma | at most 4 mV | 4.323 mV, unmet | tt, 30 samples | -0.32 mV |
+| power | at most 1 mW | 0.644 mW | tt | 0.356 mW |
+| tracking_bw (stretch) | at least 40 MHz | 69.3 MHz | ss_hot | 29.3 MHz |
+| hold_droop (stretch) | at most 1 mV | 0.300 mV | ff_hot | 0.70 mV |
 
-Unmet rows and parts not built yet are listed in `signoff/pending`, which CI prints.
+The power figure is for the highest-power line, a 3.75 V pixel after a 0.5 V line, 20 us long,
+with the sequencer as kit cells. The bench simulates 4.5 us from e0 and counts the rest of the line
+at its periodic hold power (`doc/architecture.md`, "Change from the reviewed plan: the power
+bench's window").
+
+Unmet rows and parts not built yet are listed in `signoff/pending`, which CI prints. The held
+error's shares at every corner are in `doc/architecture.md` (section "Why it works, and what is
+left") and the buffer's offset shares in `doc/offset_shares.md`.
 
 ## Sign-off
 
@@ -64,6 +73,23 @@ Other targets: `make charge-split` (SW2's design basis, `doc/charge_split.md`), 
 
 ## CPU time per bench
 
-Taken from the `signoff sim` runs above, one ngspice thread a run (user CPU seconds, all corners of
-the run): power 1424 s at tt; offset with levels and droop, 30 samples at tt, 692 s; channel 78 s
-for four lines at tt (about 20 s a line). The CI run's own times are not yet recorded here.
+From the CI run above, on 8 cores with one ngspice thread a run. The time of a run is taken from
+its deck's creation to its log's last write in the run folder (`build/signoff/jacaranda/spec`),
+with up to eight runs sharing the machine, so it is close to the run's CPU time under that load.
+
+| Bench | Runs | Time per run | Bench total |
+|---|---|---|---|
+| channel | 5 corners, 4 lines each | 160 to 170 s | 818 s |
+| levels | 5 corners | 365 to 385 s | 1872 s |
+| offset | 30 samples at tt | 43 to 47 s | 1332 s |
+| settle | 5 corners | 154 to 165 s | 803 s |
+| stability | 5 corners | 2 to 3 s | 13 s |
+| power | tt | 806 s | 806 s |
+| track | 5 corners | 1 to 2 s | 10 s |
+| droop | ss_hot, ff_hot | 206 to 214 s | 420 s |
+| fault (channel at tt, SW2 gate patch) | 1 | 97 s | 97 s |
+
+The whole of `.ci/run` took 24.2 min of wall time and 90.5 CPU minutes (user). A channel line
+takes 40 s in that run. Alone on the machine the channel bench at ss_hot takes about 22 s a line
+(plain ngspice on the CI run's deck, 26.4 CPU seconds for power-up and the first line), so the
+half-minute aim for a line holds only when the machine is not shared by eight simulations.

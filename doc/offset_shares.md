@@ -1,6 +1,6 @@
 # Buffer offset shares at 2.375 V
 
-The channel's output offset sigma is 4.33 mV over 30 samples at tt (`signoff sim signoff/jacaranda.toml offset --corner tt`), against the specification's 4 mV. The channel multiplies the buffer's own offset by about 1.5, so the Jacaranda-Hold architecture (section Budgets) gives the buffer alone at most 2.0 mV of offset sigma at 2.375 V. This note splits the buffer's offset sigma into the shares of its device groups at that level, so that any resizing can aim at the groups that matter. No circuit was changed.
+The channel's output offset sigma is 4.32 mV over 30 samples at tt (offset bench in the CI run of `signoff run signoff/jacaranda.toml` recorded in the README), against the specification's 4 mV. The channel multiplies the buffer's own offset by about 1.5, so the Jacaranda-Hold architecture (section Budgets) gives the buffer alone at most 2.0 mV of offset sigma at 2.375 V. This note splits the buffer's offset sigma into the shares of its device groups at that level, so that any resizing can aim at the groups that matter. No circuit was changed.
 
 ## Bench
 
@@ -70,7 +70,7 @@ All figures below come from the run above.
 
 The draws' standard deviation of 1.033 lies within two standard errors of 1. The rebuild matches the direct sigma to 0.1 %, with a residual of 2.4 % of sigma, so the offset is linear in the draws and the first-order shares hold. The 2.5 % gap between the shares and the direct sigma is the spread of this set of 30 draws, and it lies well inside the 20 % that we accept between the two. A threshold step moves the offset slightly more than the same step at the gate, since the model's mobility also depends on the threshold. A gate-voltage method must therefore use each device's gate-equivalent sigma at its operating point, not the kit's threshold sigma, or it reads up to 4 % low.
 
-Times the channel's factor of about 1.5, the expected buffer sigma gives 3.5 mV at the channel output. The channel's 4.33 mV also holds the switches' and capacitors' mismatch and its own 30-sample spread, which this run does not split.
+Times the channel's factor of about 1.5, the expected buffer sigma gives 3.5 mV at the channel output. The channel's 4.32 mV also holds the switches' and capacitors' mismatch and its own 30-sample spread, which this run does not split.
 
 ## Run time
 

@@ -129,10 +129,12 @@ module sequencer #(
         endcase
     end
 
+    // Reset enters the drain step, so SW2 closes DRAIN_EDGES after release and never
+    // while SW3's slow edge may still be turning it off.
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            state   <= HOLD;
-            count   <= '0;
+            state   <= DRAIN;
+            count   <= COUNT_BITS'(DRAIN_EDGES - 1);
             pending <= 1'b0;
         end else begin
             state   <= state_next;
@@ -169,14 +171,15 @@ module sequencer #(
     // FALLING-EDGE OUTPUTS
     // SW2 follows the state half a period late: it opens at the falling edge
     // after the boost ends (e0 + 30 ns) and closes 10 ns after the drain count ends.
+    // Reset opens it with the others, since SW3 may still be on.
     logic hold_next;
 
     assign hold_next = (state == HOLD) || (state == BOOST);
 
     always_ff @(negedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            s2  <= 1'b1;
-            s2n <= 1'b0;
+            s2  <= 1'b0;
+            s2n <= 1'b1;
         end else begin
             s2  <= hold_next;
             s2n <= ~hold_next;

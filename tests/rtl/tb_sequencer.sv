@@ -175,6 +175,22 @@ module tb_sequencer;
         end
     end
 
+    // BREAK BEFORE MAKE
+    // SW3's driver has a slow edge, so SW2 may close only DRAIN_EDGES periods
+    // after s3 has fallen, whatever reset does.
+    real s3_fall_time = -1.0e9;
+    int  s2_close_checks = 0;
+
+    always @(negedge s3) s3_fall_time = $realtime;
+
+    always @(posedge s2) begin
+        if ($realtime > 0) begin
+            s2_close_checks++;
+            check(s3 === 1'b0 && $realtime - s3_fall_time >= DRAIN_EDGES * PERIOD,
+                  $sformatf("s2 closes %.1f ns after s3 fell", $realtime - s3_fall_time));
+        end
+    end
+
     // STIMULUS
     real e0;
 
@@ -218,6 +234,20 @@ module tb_sequencer;
         #1;
     endtask
 
+    task automatic open_state(input string scenario);
+        check(s1 === 1'b0 && s2 === 1'b0 && s3 === 1'b0 && s4 === 1'b0
+              && s1n === 1'b1 && s2n === 1'b1 && s3n === 1'b1 && s4n === 1'b1,
+              $sformatf("%s: every switch open", scenario));
+    endtask
+
+    // SW2 closes half a period after the drain count that reset starts, counted
+    // from the second rising edge after release.
+    function automatic real s2_after_release(input real release_time);
+        real first_edge;
+        first_edge = $ceil((release_time - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2;
+        return first_edge + (DRAIN_EDGES + 1.5) * PERIOD;
+    endfunction
+
     task automatic hold_state(input string scenario);
         check(s1 === 1'b0 && s2 === 1'b1 && s3 === 1'b0 && s4 === 1'b0
               && s1n === 1'b1 && s2n === 1'b0 && s3n === 1'b1 && s4n === 1'b1,
@@ -233,10 +263,11 @@ module tb_sequencer;
         // Reset at power-up
         #0.5 rst_n = 1'b0;
         #0.5;
-        check(s1 === 1'b0 && s2 === 1'b1 && s3 === 1'b0 && s4 === 1'b0,
-              "power-up reset: hold at once");
+        open_state("power-up reset");
         #30 rst_n = 1'b1;
         idle_edges(4);
+        open_state("reset released, drain count");
+        idle_edges(DRAIN_EDGES);
         hold_state("after reset");
         complement_watch = 1'b1;
 
@@ -377,14 +408,18 @@ module tb_sequencer;
             expect_pair(S1, 1'b0, e0 + 2.0 * PERIOD, "reset in step 4");
             expect_pair(S3, 1'b1, step4, "reset in step 4");
             expect_pair(S3, 1'b0, reset_time, "reset in step 4");
-            expect_pair(S2, 1'b1, reset_time, "reset in step 4");
         end
-        hold_state("reset in step 4, asserted");
+        open_state("reset in step 4, asserted");
         idle_edges(5);
         #4.4 rst_n = 1'b1;
-        blank = 1'b1;
-        #300 blank = 1'b0;
-        idle_edges(SEQUENCE_EDGES);
+        begin
+            real release_time;
+            release_time = $realtime;
+            blank = 1'b1;
+            #300 blank = 1'b0;
+            idle_edges(SEQUENCE_EDGES);
+            expect_pair(S2, 1'b1, s2_after_release(release_time), "reset in step 4");
+        end
         expect_no_other_edges("reset in step 4");
         hold_state("reset in step 4, released");
 
@@ -397,12 +432,18 @@ module tb_sequencer;
         expect_pair(S4, 1'b1, e0, "reset in step 1");
         expect_pair(S1, 1'b0, e0 + 3.0, "reset in step 1");
         expect_pair(S4, 1'b0, e0 + 3.0, "reset in step 1");
-        hold_state("reset in step 1, asserted");
+        expect_pair(S2, 1'b0, e0 + 3.0, "reset in step 1");
+        open_state("reset in step 1, asserted");
         idle_edges(3);
         #5 rst_n = 1'b1;
-        idle_edges(6);
-        #2 slot = 1'b0;
-        idle_edges(4);
+        begin
+            real release_time;
+            release_time = $realtime;
+            idle_edges(DRAIN_EDGES + 6);
+            #2 slot = 1'b0;
+            idle_edges(4);
+            expect_pair(S2, 1'b1, s2_after_release(release_time), "reset in step 1");
+        end
         expect_no_other_edges("reset in step 1");
         hold_state("reset in step 1, slot held across release");
 
@@ -415,6 +456,7 @@ module tb_sequencer;
         expect_sequence(e0, step4, "after reset");
         expect_no_other_edges("after reset");
 
+        check(s2_close_checks >= 10, $sformatf("%0d closings of SW2 checked", s2_close_checks));
         check(complement_samples > 10000 && complement_errors == 0,
               $sformatf("complements opposite in %0d samples, %0d errors",
                         complement_samples, complement_errors));

@@ -59,8 +59,19 @@ Logic rules:
   step 4 takes once step 3 is done. A blank with no sample taken since the last step 6 does
   nothing, so SW2 stays on, and a second blank during steps 4 to 6 is ignored.
 - A blank shorter than the sequence does not cut it, because step 6 must come.
-- Reset gives hold (s2 on, s1 and s3 off) and keeps it until a slot. All six outputs come
-  straight from flip-flops, so no decode glitch reaches a switch.
+- Reset opens every switch at once and enters step 5's drain count, so SW2 closes 52 clock
+  periods (1.04 us) after reset is released and never while SW3's slow edge may still conduct.
+  A slot before then is ignored. Hold then lasts until a slot. All eight outputs come straight
+  from flip-flops, so no decode glitch reaches a switch.
+
+### Change from the reviewed plan: reset
+
+The plan's reset gave hold at once. A reset during step 4 then set s2 and cleared s3 in the same
+instant, and SW3's slow edge kept it on for about 0.8 us after SW2 had closed, joining h, a and
+out (design review, R11). The reset bench (`benches/reset.sp`) puts a 200 ns reset pulse 1.4 us
+into a line's step 4. With the plan's reset, SW2 and SW3 conducted together for 1349 ns at
+ss_hot; with this one they never do, at all five corners. The benches release reset at 205 ns and
+put the first e0 at 1.33 us, after the drain count.
 
 ## Why it works, and what is left
 

@@ -42,6 +42,21 @@ The split leaves 1/2 as soon as the edge is slow enough for the 200 ohm source t
 
 SW2 takes the fastest edge: phi2's falling edge and phi2b's rising edge must be no slower than a 0.5 ns linear ramp, which is a 10 to 90 % time of 0.4 ns. At 0.5 ns alpha lies between 0.485 and 0.496 at all three corners, inside 0.025 of 1/2. At 1 ns it falls to 0.458 at 0.5 V, which misses.
 
-In the channel the source side is 200 ohm plus SW1's on-resistance, which makes the source side look more like a pure capacitor and moves alpha toward 1/2. The same sweep with `python3 tools/charge_split.py --rsource 500` (200 ohm plus an assumed 300 ohm for SW1) gives 0.493 at 0.5 V and 0.497 at 4.25 V for 0.5 ns, and 0.480 and 0.491 at 1 ns, worst of the three corners. The 200 ohm curve is therefore the pessimistic bound, and it must be rerun with SW1's final on-resistance once sample_net is sized.
+In the channel the source side is 200 ohm plus SW1's on-resistance, which makes the source side look more like a pure capacitor and moves alpha toward 1/2. The same sweep with `python3 tools/charge_split.py --rsource 500` (200 ohm plus an assumed 300 ohm for SW1) gives 0.493 at 0.5 V and 0.497 at 4.25 V for 0.5 ns, and 0.480 and 0.491 at 1 ns, worst of the three corners. The 200 ohm curve is therefore the pessimistic bound.
 
 phase_drv meets the edge with margin. Its phi2 10 to 90 % fall time is 0.15 to 0.27 ns and its phi2b rise time 0.10 to 0.17 ns over the five corners, into 20 fF each (see the phase generator notes). Faster edges only move alpha closer to 1/2 on this curve, so no lower bound is set.
+
+## Rerun with the final sizes
+
+sample_net now has SW2 at W/L 8/0.5 (NMOS) and 6/0.5 (PMOS), and SW1 at 40/0.5 and 80/0.5. SW1's on-resistance, from an operating point of the two devices alone with 1 mV across them, is 47, 55 and 74 ohm at 0.5, 2.375 and 4.25 V at tt, and 37 to 87 ohm over the five corners. We took the lowest, 37 ohm at ff_cold and 0.5 V, because a smaller source resistance is the pessimistic side, and reran the sweep with a 240 ohm source.
+
+Run: `python3 tools/charge_split.py --wn 8 --wp 6 --rsource 240 --plot /tmp/cs_240.png` (the committed plot stays the 200 ohm design basis).
+
+| Fall time | alpha 0.5 V, tt / ss_cold / ff_hot | alpha 4.25 V, tt / ss_cold / ff_hot | dV at 0.5 V, worst (mV) | dV at 4.25 V, worst (mV) |
+|---|---|---|---|---|
+| 0.5 ns | 0.487 / 0.487 / 0.487 | 0.496 / 0.495 / 0.497 | 0.32 | -0.03 |
+| 1 ns | 0.465 / 0.464 / 0.464 | 0.488 / 0.486 / 0.491 | 0.90 | -0.08 |
+| 2 ns | 0.415 / 0.415 / 0.413 | 0.465 / 0.459 / 0.472 | 2.18 | -0.22 |
+
+The total charge is -42 to -50 fC at 0.5 V and +9 to +11 fC at 4.25 V, the smaller PMOS roughly halving the charge at 4.25 V against the 8/8 sizing. phase_drv's edges (0.15 to 0.27 ns) lie faster than the 0.5 ns row, which is the point taken: alpha within 0.013 of 1/2, and a residue of at most 0.32 mV at 0.5 V and 0.03 mV at 4.25 V before the column and the buffer are counted.
+

@@ -1,6 +1,6 @@
 # h-side input followers slewing onto the hold node
 
-**Seen in:** `benches/dev/follower_slew.sp` at tt (`signoff sim` on a development configuration),
+**Seen in:** `benches/dev/follower_slew.sp` at tt (`signoff sim study/dev.toml follower_slew --corner tt`),
 a study deck with ideal bias currents and an ideal switch around the two h-side followers of the
 planned buffer (P follower 40/3 um with its body on its source, N follower 20/3 um, 5 uA each).
 

@@ -4,7 +4,7 @@
 printed every edge time as none. The absolute edge times were printed twice, and the derived
 `*_ns` measures failed on the second pass with `insertnumber: fails`.
 
-**Run.** `signoff sim` of the bench seq_cosim (deck `benches/dev/seq_cosim.sp`) at tt, log in
+**Run.** `signoff sim study/dev.toml seq_cosim --corner tt` (deck `benches/dev/seq_cosim.sp`), log in
 the run folder's `run.log`: two lines `Doing analysis at TEMP = 27`.
 
 **Cause.** In batch mode ngspice runs the analysis of the `.control` block and then runs it

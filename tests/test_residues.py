@@ -13,7 +13,8 @@ END = E0 + 5.75e-6
 
 
 def synthetic(level=4.25, track=-0.2e-3, pedestal=-8e-3, offset=1e-3, copy=0.1e-3,
-              charge_sw3=0.4e-3, residue=0.3e-3, column=-0.05e-3, drift=0.0, drift_after=0.0):
+              charge_sw3=0.4e-3, residue=0.3e-3, column=-0.05e-3, drift=0.0, drift_after=0.0,
+              settle=0.0):
     time = np.arange(0, 8e-6, 0.5e-9)
     step = lambda at: (time >= at).astype(float)  # noqa: E731
     opening, copy_start, copy_end, reform = E0 + 30e-9, E0 + 140e-9, E0 + 2.64e-6, E0 + 3.64e-6
@@ -21,12 +22,13 @@ def synthetic(level=4.25, track=-0.2e-3, pedestal=-8e-3, offset=1e-3, copy=0.1e-
     ramp = np.clip((time - copy_end) / 0.7e-6, 0, 1)
     phi3 = 5 * step(copy_start) * (1 - ramp)
     phi1 = 5 * step(E0) * (1 - step(E0 + 40e-9))
-    held = level + track + drift + 0.5 * (offset + copy + charge_sw3 + drift_after) + residue
+    held = level + track + settle + drift + 0.5 * (offset + copy + charge_sw3 + drift_after) + residue
     h = np.where(time < opening, level + track, level + track + pedestal)
+    h = h + settle * np.clip((time - opening - 10e-9) / 50e-9, 0, 1)
     h = h + drift * np.clip((time - copy_start) / 1e-6, 0, 1) + drift_after * step(copy_end + 0.3e-6)
     h = np.where(time >= reform, held, h)
     near = np.where(time < reform, h + offset, held + offset)
-    copied = level + track + pedestal + drift + offset + copy
+    copied = level + track + pedestal + settle + drift + offset + copy
     a = np.where(time < copy_end, near + copy, copied + charge_sw3 * step(copy_end + 0.7e-6))
     far = near + column
     vin = np.full_like(time, level)
@@ -47,9 +49,10 @@ def test_ledger_known_shares():
     assert values[3] == pytest.approx(0.2e-3, abs=1e-9)
     assert values[4] == pytest.approx(0.0, abs=1e-9)
     assert values[5] == pytest.approx(0.0, abs=1e-9)
-    assert values[6] == pytest.approx(0.3e-3, abs=1e-9)
-    assert values[7] == pytest.approx(1e-3, abs=1e-9)
-    assert values[8] == pytest.approx(-0.05e-3, abs=1e-9)
+    assert values[6] == pytest.approx(0.0, abs=1e-9)
+    assert values[7] == pytest.approx(0.3e-3, abs=1e-9)
+    assert values[8] == pytest.approx(1e-3, abs=1e-9)
+    assert values[9] == pytest.approx(-0.05e-3, abs=1e-9)
     assert sum(values) == pytest.approx(error, abs=1e-12)
 
 
@@ -60,14 +63,23 @@ def test_ledger_sign_of_offset_follows_the_buffer():
 
 
 def test_ledger_separates_hold_node_drift():
-    table = synthetic(drift=-0.8e-3, drift_after=0.6e-3)
+    table = synthetic(settle=0.5e-3, drift=-0.8e-3, drift_after=0.6e-3)
     pedestal, shares, error = residues.ledger(waves(table), 4.25, E0, END)
     values = list(shares.values())
     assert pedestal == pytest.approx(-8e-3, abs=1e-9)
-    assert values[4] == pytest.approx(-0.8e-3, abs=1e-9)
-    assert values[5] == pytest.approx(0.3e-3, abs=1e-9)
+    assert values[4] == pytest.approx(0.5e-3, abs=1e-9)
+    assert values[5] == pytest.approx(-0.8e-3, abs=1e-9)
     assert values[6] == pytest.approx(0.3e-3, abs=1e-9)
+    assert values[7] == pytest.approx(0.3e-3, abs=1e-9)
     assert sum(values) == pytest.approx(error, abs=1e-12)
+
+
+def test_ledger_settling_and_drift_in_either_order_of_size():
+    for settle, drift in ((-1.2e-3, 0.2e-3), (0.2e-3, -1.2e-3)):
+        _, shares, _ = residues.ledger(waves(synthetic(settle=settle, drift=drift)), 4.25, E0, END)
+        values = list(shares.values())
+        assert values[4] == pytest.approx(settle, abs=1e-9)
+        assert values[5] == pytest.approx(drift, abs=1e-9)
 
 
 def test_ledger_without_compensation_fails():

@@ -42,7 +42,8 @@ def ledger(waves, level, e0, end):
     before_open = opening - 0.5e-9
     track = at("h", before_open) - level
     pedestal = at("h", closed) - at("h", before_open)
-    drift_copy = at("h", copy_end) - at("h", closed)
+    settle = at("h", copy_start) - at("h", closed)
+    drift_copy = at("h", copy_end) - at("h", copy_start)
     drift_after = at("h", reform - 20e-9) - at("h", copy_end)
     offset_copy = at("near", copy_end) - at("h", copy_end)
     copy = at("a", copy_end) - at("near", copy_end)
@@ -53,10 +54,11 @@ def ledger(waves, level, e0, end):
         "buffer offset copied onto C1": C1_SHARE * offset_copy,
         "unfinished copy while SW3 is on": C1_SHARE * copy,
         "SW3 charge after its slow edge": C1_SHARE * charge_sw3,
-        "hold-node drift from SW2 off to the copy's end (h-side followers)": drift_copy,
+        "hold-node drift from SW2 off to step 4 (h-side follower settling)": settle,
+        "hold-node drift through the copy (follower drains, copy coupling)": drift_copy,
         "hold-node drift from the copy's end to step 6, half": (1 - C1_SHARE) * drift_after,
         "compensation residue (alpha, C1 against C2', skew)":
-            held - track - drift_copy - (1 - C1_SHARE) * drift_after
+            held - track - settle - drift_copy - (1 - C1_SHARE) * drift_after
             - C1_SHARE * (offset_copy + copy + charge_sw3),
         "buffer offset and gain at the output": at("near", end) - at("h", end),
         "column line, far end against near end": at("far", end) - at("near", end),

@@ -232,14 +232,16 @@ the range, so a late or early sample shows.
 | stability | AC, loop broken at fb, input at 0.5, 2.375, 4.25 V | pm_column_deg, pm_1pf_deg | phase_margin_* |
 | power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.5 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |
 | track | AC with SW1 and SW2 held on, input at 2.375 V | bw_mhz | tracking_bw (stretch) |
-| droop | sample, then 50 us of hold with vin at the far rail, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
+| droop | 0.5 V sampled, then 50 us of hold from 10 us after step 6 with vin at 4.25 V, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
+| droop_high | as droop, 4.25 V held with vin at 0.5 V | droop_mv | hold_droop_high (project, stretch, ss_hot and ff_hot) |
+| reset | three lines, a 200 ns reset 1.4 us into the second line's step 4 | overlap_ns, error_mv | reset_overlap, reset_next_line (project) |
 | seqbench, seqreset, flow | commands, once: Icarus benches and the OpenROAD flow | failures, unknown_outputs, slacks, violations | sequencer_*, flow_* |
 
 Five corners cover the range: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C) for headroom, ss_hot
 (4.75 V, 85 C) for speed, ff_cold (5.25 V, -40 C) for stability, ff_hot (5.25 V, 85 C) for
 leakage. Each sets vddl to the sky130_fd_sc_hd Liberty voltage of its process. Crossings that no
 corner holds (slow and cold at 5.25 V with 1.6 V logic, fast and hot at 4.75 V, passives against
-transistors) are run once per block outside CI.
+transistors) are run once per block outside CI, by `make crossings` (`doc/crossings.md`).
 
 CI must stay near 30 minutes on 8 cores, which is 240 CPU minutes. One 6 us line of the channel
 at the worst corner must take at most half a CPU minute. Then the benches take about 110 CPU

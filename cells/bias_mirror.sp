@@ -20,4 +20,12 @@ xmpq pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=
 
 * SLOW-EDGE CURRENT
 xmns islow ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=4.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 1 uA sink, saturated above 0.3 V
+
+* ESTIMATED WIRE LOADS
+cibias ibias vss 20f $ estimated wire load, channel pin to the reference diode, about 200 um
+cnb nb vss 30f $ estimated wire load, to the follower sinks and N tail in buf_input and xmnsk in buf_output, about 300 um
+cpb pb vss 30f $ estimated wire load, to the P follower sources, P tail, fold top sources and xmpsk, about 300 um
+cncas ncas vss 15f $ estimated wire load, to the bottom cascodes in buf_output, about 150 um
+cpcas pcas vss 15f $ estimated wire load, to the top cascodes in buf_output, about 150 um
+cislow islow vss 30f $ estimated wire load, to phase_drv_slow in phase_gen, about 300 um
 .ends bias_mirror

@@ -34,4 +34,16 @@ xmno out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=9
 * MILLER COMPENSATION
 xcmp in1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
 xcmn ip1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
+
+* ESTIMATED WIRE LOADS
+* Routes of met1 and met2 over substrate at about 0.1 fF/um plus fringe and vias. The
+* Miller capacitors' bottom plates sit on out (top plate first), each 400 um2 of met3 at about 7 fF.
+cin1 in1 vss 16f $ estimated wire load, N pair drain in buf_input to xmptb, xmpcb and xcmp, about 150 um
+cin2 in2 vss 15f $ estimated wire load, N pair drain in buf_input to xmpta and xmpca, about 150 um
+cip1 ip1 vss 16f $ estimated wire load, P pair drain in buf_input to xmnbb, xmncb and xcmn, about 150 um
+cip2 ip2 vss 15f $ estimated wire load, P pair drain in buf_input to xmnba and xmnca, about 150 um
+cgp gp vss 20f $ estimated wire load, xmpcb drain and class-AB pair to xmpo, about 80 um plus the gate strap along its 120 um
+cgn gn vss 13f $ estimated wire load, xmncb drain and class-AB pair to xmno, about 80 um plus the gate strap along its 48 um
+cgb gb vss 12f $ estimated wire load, xmnca drain and replica pair to the gates of xmnba and xmnbb, about 100 um
+cout out vss 45f $ estimated wire load, output drains, both Miller bottom plates and the return to fb, about 200 um of wide metal
 .ends buf_output

@@ -11,4 +11,14 @@ xdrive1 shift1 shift1_b phi1 phi1b vdd vss phase_drv
 xdrive2 shift2 shift2_b phi2 phi2b vdd vss phase_drv
 xdrive3 shift3 shift3_b phi3 phi3b islow vdd vss phase_drv_slow
 xdrive4 shift4 shift4_b phi4 phi4b vdd vss phase_drv
+
+* ESTIMATED WIRE LOADS
+cphi1 phi1 vss 20f $ estimated wire load, to SW1 in sample_net, about 150 um plus the gate strap along its 40 um
+cphi1b phi1b vss 25f $ estimated wire load, to SW1 in sample_net, about 150 um plus the gate strap along its 80 um
+cphi2 phi2 vss 15f $ estimated wire load, to SW2 in sample_net, about 150 um
+cphi2b phi2b vss 15f $ estimated wire load, to SW2 in sample_net, about 150 um
+cphi3 phi3 vss 15f $ estimated wire load, to SW3 in sample_net, about 150 um
+cphi3b phi3b vss 15f $ estimated wire load, to SW3 in sample_net, about 150 um
+cphi4 phi4 vss 25f $ estimated wire load, to the follower boost in buf_input, about 250 um
+cphi4b phi4b vss 25f $ estimated wire load, to the follower boost in buf_input, about 250 um
 .ends phase_gen

@@ -37,7 +37,11 @@ cone outp 0 1p
 
 .control
 set num_threads=1
-foreach level 0.5 2.375 4.25
+
+* Levels around both follower cut-offs (N near 0.6 to 1.1 V, P near 3.4 to 4.2 V over
+* the corners) as well as the range ends and mid-scale.
+set missing = 0
+foreach level 0.5 0.75 1.0 1.25 1.5 2.375 3.1 3.35 3.6 3.85 4.05 4.25
   alter vh dc = $level
   ac dec 40 1 1g
   let loop_column = -v(outc)/v(fbc)
@@ -47,10 +51,11 @@ foreach level 0.5 2.375 4.25
   let column_deg = 180/pi*cph(loop_column)
   let one_deg = 180/pi*cph(loop_1pf)
   let gain_db = column_db[0]
+  echo level $level V
   print gain_db
 
   * A failed meas keeps its value from the previous level, so each crossover
-  * starts from a sentinel and its figures are printed only when it was found
+  * starts from a sentinel
   let ugf_column_hz = -1
   let ugf_1pf_hz = -1
   meas ac ugf_column_hz when column_db=0 fall=1
@@ -60,14 +65,27 @@ foreach level 0.5 2.375 4.25
     let pm_column_deg = 180 + phase_column_deg
     let ugf_column_mhz = ugf_column_hz/1e6
     print pm_column_deg ugf_column_mhz
+  else
+    echo no 0 dB crossing with the column load at $level V
+    set missing = 1
   end
   if ugf_1pf_hz > 0
     meas ac phase_1pf_deg find one_deg at=ugf_1pf_hz
     let pm_1pf_deg = 180 + phase_1pf_deg
     let ugf_1pf_mhz = ugf_1pf_hz/1e6
     print pm_1pf_deg ugf_1pf_mhz
+  else
+    echo no 0 dB crossing with the 1 pF load at $level V
+    set missing = 1
   end
   destroy all
+end
+
+* A level without a crossover has no phase margin, so the run must not pass on the
+* other levels. A non-zero exit voids the run, and sign-off fails both rows.
+if $missing > 0
+  echo stability bench void: a loop gain without a 0 dB crossing
+  quit 1
 end
 .endc
 .end

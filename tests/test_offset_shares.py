@@ -133,6 +133,10 @@ def test_cell_unknown_line_fails():
         offset_shares.cell_devices(text.replace("xc out", "rc out"), "xdut", "cell.sp")
     with pytest.raises(ShareError):
         offset_shares.cell_devices(text.replace("ps=40.58", "ps=40.58 m=2"), "xdut", "cell.sp")
+    with pytest.raises(ShareError):
+        offset_shares.cell_devices(text.replace("cout out vss 12f", "cout out vss"), "xdut", "cell.sp")
+    with pytest.raises(ShareError):
+        offset_shares.cell_devices(text.replace("cout out vss 12f", "cout out vss 12 f"), "xdut", "cell.sp")
 
 
 def test_kit_coefficients():

@@ -26,6 +26,7 @@ AGREEMENT = 0.20
 
 MOS = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5$")
 PASSIVE = re.compile(r"sky130_fd_pr__cap_mim_m3_1$")
+WIRE_LOAD = re.compile(r"^c\S*\s+\S+\s+\S+\s+\d+(\.\d+)?[fp]$", re.IGNORECASE)
 RECORD = re.compile(r"^(nominal|base|gate|threshold)\s+(.*)$")
 DRAW = re.compile(r"^draw\s+(\S+)\s+(\S+)\s*$")
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$")
@@ -98,6 +99,8 @@ def cell_devices(text, instance, where):
         body = line.split("$")[0].split()
         lines.append(line)
         if not body or body[0].startswith("*") or body[0].lower() in (".subckt", ".ends"):
+            continue
+        if WIRE_LOAD.match(" ".join(body)):
             continue
         if not body[0].lower().startswith("x"):
             raise ShareError(f"{where}:{number}: can't read '{line.strip()}'")

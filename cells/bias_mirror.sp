@@ -5,8 +5,8 @@
 xmnr ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=27 l=4.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 10 uA at about 1 V
 
 * PMOS LINE
-xmnp pb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.4 l=4.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 2 uA
-xmpd pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=13.5 l=9 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 2 uA at the sources' density, stiff against coupled kicks
+xmnp pb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=4.5 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 5 uA, so pb slews onto the fold sources' gates within a microsecond of power-up
+xmpd pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33.75 l=9 ad=9.7875 as=9.7875 pd=68.08 ps=68.08 $ 5 uA at the sources' density, stiff against coupled kicks
 
 * NMOS LINE
 xmpn nb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=33.75 l=9 ad=9.787 as=9.787 pd=68.08 ps=68.08 $ 5 uA

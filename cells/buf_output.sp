@@ -2,8 +2,8 @@
 .subckt buf_output in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss
 
 * TOP SOURCES AND CASCODES
-xmpta in2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=47.25 l=9 ad=13.7 as=13.7 pd=95.08 ps=95.08 $ 7 uA, 425 um2 so its mismatch stays under the pair's
-xmptb in1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=47.25 l=9 ad=13.7 as=13.7 pd=95.08 ps=95.08 $ matched to xmpta
+xmpta in2 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=105 l=20 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ 7 uA, at the models' longest L so its current mismatch stays under the pairs' own
+xmptb in1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=105 l=20 ad=30.45 as=30.45 pd=210.58 ps=210.58 $ matched to xmpta
 xmpca ga pcas in2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vsg
 xmpcb gp pcas in1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vsg
 
@@ -32,8 +32,8 @@ xmpo out gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=24
 xmno out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 45 uA quiescent, 0.65 mS
 
 * MILLER COMPENSATION
-xcmp in1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
-xcmn ip1 out sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 $ 0.8 pF to the cascode source, slew against crossover
+xcmp in1 out sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 0.93 pF to the cascode source, crossover held back from the mirror's gate pole
+xcmn ip1 out sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 $ 0.93 pF to the cascode source, crossover held back from the mirror's gate pole
 
 * ESTIMATED WIRE LOADS
 * Routes of met1 and met2 over substrate at about 0.1 fF/um plus fringe and vias. The

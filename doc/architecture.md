@@ -199,9 +199,9 @@ Power at the typical corner, against the 1 mW row:
 | Input followers (4 by 5 uA) and pair tails (2 by 6 uA) | 32 uA | 160 uW |
 | Summing and inverting stages | 22 uA | 110 uW |
 | Class-AB quiescent | 45 uA | 225 uW |
-| Bias mirror, including the 10 uA reference | 15 uA | 75 uW |
+| Bias mirror, including the 10 uA reference | 18 uA | 90 uW |
 | Phase generator, sequencer and clock at 1.8 V | | 60 uW |
-| Total | | 630 uW |
+| Total | | 645 uW |
 
 ## Benches and sign-off
 
@@ -218,7 +218,7 @@ the range, so a late or early sample shows.
 | levels | nine levels 0.5 to 4.25 V, in alternating order; later a command that also runs the block simulations and the SV model | inl_mv, agree_mv | inl, model_agreement |
 | offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
-| stability | AC, loop broken at fb, input at 0.5, 2.375, 4.25 V | pm_column_deg, pm_1pf_deg | phase_margin_* |
+| stability | AC, loop broken at fb, input at twelve levels from 0.5 to 4.25 V, including both follower cut-offs; a level without a 0 dB crossing voids the run | pm_column_deg, pm_1pf_deg | phase_margin_* |
 | power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.5 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |
 | track | AC with SW1 and SW2 held on, input at 2.375 V | bw_mhz | tracking_bw (stretch) |
 | droop | sample, then 50 us of hold with vin at the far rail, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |

@@ -1,6 +1,6 @@
 # Buffer offset shares at 2.375 V
 
-The channel's output offset sigma is 4.32 mV over 30 samples at tt (offset bench in the CI run of `signoff run signoff/jacaranda.toml` recorded in the README), against the specification's 4 mV. The channel multiplies the buffer's own offset by about 1.5, so the Jacaranda-Hold architecture (section Budgets) gives the buffer alone at most 2.0 mV of offset sigma at 2.375 V. This note splits the buffer's offset sigma into the shares of its device groups at that level, so that any resizing can aim at the groups that matter. No circuit was changed.
+The buffer's fold top sources (xmpta, xmptb) are 105/20 um. At the previous 47.25/9 um they carried a third of the buffer's offset variance, because their 7 uA current mismatch is referred to the input through the pairs' gm of about 20 uS each. At the same W/L their gm is unchanged and their threshold sigma falls with L, so the models' longest L (20.2 um) more than halves their share. The channel's output offset sigma is now 3.52 mV over 30 samples at tt, against the specification's 4 mV (it was 4.32 mV). The Jacaranda-Hold architecture (section Budgets) gives the buffer alone at most 2.0 mV of offset sigma at 2.375 V, and this note splits the buffer's offset sigma into the shares of its device groups at that level.
 
 ## Bench
 
@@ -32,49 +32,69 @@ The sensitivity runs use reltol 1e-6 and vntol 1e-9, and so do the samples (stud
 
 ## Shares at tt
 
-The figures come from `make offset-shares`. It runs `signoff sim study/offset_shares.toml buffer_mismatch --corner tt --samples 30 -j 3` (bench buffer_mismatch, seeds 1 to 30) and then `python3 tools/offset_shares.py` (sensitivity runs at tt, 27 C, 5.0 V, three ngspice processes). Sigma and sensitivity are given per device.
+The figures come from `make offset-shares SHARES_CORES=3` on the cells of the commit that set the fold sources to 105/20 um. It runs `signoff sim study/offset_shares.toml buffer_mismatch --corner tt --samples 30 -j 3` (bench buffer_mismatch, seeds 1 to 30) and then `python3 tools/offset_shares.py` (sensitivity runs at tt, 27 C, 5.0 V, three ngspice processes). Sigma and sensitivity are given per device.
 
 | Group | Devices | W/L (um) | Sigma (mV) | d offset / d delvto | Share (mV) | Variance |
 |---|---|---|---|---|---|---|
-| fold top sources | xmpta, xmptb | 47.25/9 | 0.582 | 1.618 | 1.332 | 32.6 % |
-| P pair | xmpph, xmppf | 22/5.5 | 1.091 | 0.601 | 0.928 | 15.8 % |
-| h/fb P followers | xmpfh, xmpff | 60/2 | 1.095 | 0.545 | 0.845 | 13.1 % |
-| fold bottom mirror | xmnba, xmnbb | 10/15 | 0.670 | 0.889 | 0.842 | 13.0 % |
-| N pair | xmnph, xmnpf | 7.75/7.75 | 1.058 | 0.541 | 0.810 | 12.1 % |
-| h/fb N followers | xmnfh, xmnff | 30/2 | 1.059 | 0.469 | 0.702 | 9.1 % |
-| N follower sinks | xmnsh, xmnsf | 13.4/4.5 | 1.056 | 0.259 | 0.386 | 2.7 % |
-| P follower sources | xmpsh, xmpsf | 33.75/9 | 0.689 | 0.267 | 0.260 | 1.2 % |
-| cascodes | xmpca, xmpcb, xmnca, xmncb | 20/1 | 1.83 to 2.68 | 0.021 to 0.034 | 0.119 | 0.3 % |
+| P pair | xmpph, xmppf | 22/5.5 | 1.091 | 0.602 | 0.929 | 21.5 % |
+| h/fb P followers | xmpfh, xmpff | 60/2 | 1.095 | 0.545 | 0.844 | 17.8 % |
+| fold bottom mirror | xmnba, xmnbb | 10/15 | 0.670 | 0.883 | 0.836 | 17.5 % |
+| N pair | xmnph, xmnpf | 7.75/7.75 | 1.058 | 0.541 | 0.810 | 16.4 % |
+| h/fb N followers | xmnfh, xmnff | 30/2 | 1.059 | 0.469 | 0.703 | 12.3 % |
+| fold top sources | xmpta, xmptb | 105/20 | 0.262 | 1.598 | 0.592 | 8.8 % |
+| N follower sinks | xmnsh, xmnsf | 13.4/4.5 | 1.056 | 0.257 | 0.384 | 3.7 % |
+| P follower sources | xmpsh, xmpsf | 33.75/9 | 0.689 | 0.265 | 0.258 | 1.7 % |
+| cascodes | xmpca, xmpcb, xmnca, xmncb | 20/1 | 1.83 to 2.68 | 0.022 to 0.033 | 0.119 | 0.4 % |
 | gm control and drain diodes | 6 devices | | | | 0.006 | below 0.1 % |
 | class-AB control and stacks | 10 devices | | | | 0.005 | below 0.1 % |
 | bias mirror | 10 devices | | | | 0.002 | below 0.1 % |
 | output devices | xmpo, xmno | | | | 0.001 | below 0.1 % |
-| tails | xmnt, xmpt | | | | 0.001 | below 0.1 % |
+| tails | xmnt, xmpt | | | | 0.000 | below 0.1 % |
 | boost switches, off | xmnb, xmpb | | | | 0.000 | below 0.1 % |
-| Root-sum-square | | | | | 2.332 | 100 % |
+| Root-sum-square | | | | | 2.001 | 100 % |
 
-The two fold groups carry 45.6 % of the variance and the four input groups (pairs and followers) 50.1 %. The fold top sources have the smallest sigma of any group, yet the largest share, because their sensitivity is 1.62 mV per mV. The cascodes, class-AB stage, output devices, bias mirror, tails and gm control together carry 0.3 %. The budget of 2.0 mV needs 26 % of the expected variance removed.
+The four input groups (pairs and followers) in buf_input now carry 68 % of the variance, and the two fold groups 26 %. Without a change in buf_input the buffer cannot go below about 1.72 mV, which is the root-sum-square of the input groups, their sinks and sources, and the cascodes.
+
+### Before the resize
+
+The same command on the cells before the change (fold sources 47.25/9 um, the estimated wire loads already in place, which do not act at DC) gave a direct sigma of 2.390 mV and these shares:
+
+| Group | W/L (um) | Sigma (mV) | d offset / d delvto | Share (mV) | Variance |
+|---|---|---|---|---|---|
+| fold top sources | 47.25/9 | 0.582 | 1.618 | 1.332 | 32.6 % |
+| P pair | 22/5.5 | 1.091 | 0.601 | 0.928 | 15.8 % |
+| h/fb P followers | 60/2 | 1.095 | 0.545 | 0.845 | 13.1 % |
+| fold bottom mirror | 10/15 | 0.670 | 0.889 | 0.842 | 13.0 % |
+| N pair | 7.75/7.75 | 1.058 | 0.541 | 0.810 | 12.1 % |
+| h/fb N followers | 30/2 | 1.059 | 0.469 | 0.702 | 9.1 % |
+| N follower sinks | 13.4/4.5 | 1.056 | 0.259 | 0.386 | 2.7 % |
+| P follower sources | 33.75/9 | 0.689 | 0.267 | 0.260 | 1.2 % |
+| all other groups | | | | 0.119 | 0.3 % |
+| Root-sum-square | | | | 2.332 | 100 % |
+
+### Why the fold bottom mirror was left at 10/15 um
+
+The mirror's share also falls as 1/L at a fixed W/L, but its gate node gb sets a pole-zero pair near 6.5 MHz, and the pole falls as 1/L squared. With the mirror at 13/19.5 um the stability bench lost about 5 deg at every corner (column load, 54.5 deg at ff_hot with the 0.93 pF Miller capacitors, 57.4 deg with 1.06 pF), for a buffer sigma of about 1.93 mV instead of 2.00 mV. The mirror's overdrive cannot rise either, since at ss_cold its drain sits at 0.38 V against a saturation voltage of 0.30 to 0.32 V.
 
 ## Checks against the samples
 
-All figures below come from the run above.
+All figures below come from the run after the resize.
 
 | Check | Figure |
 |---|---|
-| Direct sigma of the 30 samples | 2.390 mV (mean +0.455 mV) |
-| Root-sum-square of the shares against it | 2.332 mV, 2.5 % lower |
-| Linear rebuild of the same 30 samples from their draws | sigma 2.388 mV, rms residual 58 uV |
+| Direct sigma of the 30 samples | 1.937 mV (mean +0.385 mV) |
+| Root-sum-square of the shares against it | 2.001 mV, 3.3 % higher |
+| Linear rebuild of the same 30 samples from their draws | sigma 1.926 mV, rms residual 54 uV |
 | Draws over the kit's sigma, 52 devices by 30 samples | standard deviation 1.033 |
-| Threshold against gate sensitivity, devices with a share above 10 uV | ratio 1.003 to 1.042 |
-| Nominal offset, no mismatch | +11.3 uV |
+| Nominal offset, no mismatch | +10.6 uV |
 
-The draws' standard deviation of 1.033 lies within two standard errors of 1. The rebuild matches the direct sigma to 0.1 %, with a residual of 2.4 % of sigma, so the offset is linear in the draws and the first-order shares hold. The 2.5 % gap between the shares and the direct sigma is the spread of this set of 30 draws, and it lies well inside the 20 % that we accept between the two. A threshold step moves the offset slightly more than the same step at the gate, since the model's mobility also depends on the threshold. A gate-voltage method must therefore use each device's gate-equivalent sigma at its operating point, not the kit's threshold sigma, or it reads up to 4 % low.
+The rebuild matches the direct sigma to 0.6 %, with a residual of 2.8 % of sigma, so the offset is linear in the draws and the first-order shares hold. The 3.3 % gap between the shares and the direct sigma is the spread of this set of 30 draws, and it lies well inside the 20 % that we accept between the two. A threshold step moves the offset slightly more than the same step at the gate, since the model's mobility also depends on the threshold. A gate-voltage method must therefore use each device's gate-equivalent sigma at its operating point, not the kit's threshold sigma, or it reads up to 4 % low.
 
-Times the channel's factor of about 1.5, the expected buffer sigma gives 3.5 mV at the channel output. The channel's 4.32 mV also holds the switches' and capacitors' mismatch and its own 30-sample spread, which this run does not split.
+The channel's offset bench (`signoff sim signoff/jacaranda.toml offset --corner tt --samples 30 -j 3`) reads 3.52 mV, 1.82 times the buffer's direct sigma. Before the resize the ratio was 4.32 against 2.39 mV, or 1.81. The architecture's factor of about 1.5 covers the buffer alone, and the rest is the switches' and capacitors' mismatch and the spread of two different sets of draws, which this run does not split.
 
 ## Run time
 
-In the run above the 30 samples took 23 s of CPU time (user and system) and the sensitivity runs 46 s, about 70 s in all, with one ngspice thread a run and at most three runs at once.
+In the run before the resize `make offset-shares` took 31 s of wall time and 85 s of CPU time (user and system), with one ngspice thread a run and at most three runs at once. The script reports 64 s of ngspice CPU time for the sensitivity runs in that run and 66 s in the run after it.
 
 ## Not done
 

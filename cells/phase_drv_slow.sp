@@ -18,11 +18,11 @@ xmn3 bias_n bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 
 xmp5 phi inner_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast turn-on edge into the ramp capacitor, matches xmn6
 xmn4 phi inner_b sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates the ramp current
 xmn5 sink bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, 0.5 uA ramp current
-xc1 phi vss sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ 98 fF ramp capacitor, 10 to 90 % in 0.5 to 1 us at 0.5 uA
+xc1 phi vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 fF ramp capacitor, with the 15 fF wire to SW3 10 to 90 % in 0.5 to 1 us at 0.5 uA
 
 * PHIB STAGE
 xmn6 phib inner vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-on edge, as strong as xmp5 for turn-on skew
 xmp6 phib inner source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates the ramp current
 xmp7 source islow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit source, 0.5 uA ramp current
-xc2 phib vss sky130_fd_pr__cap_mim_m3_1 w=6.85 l=6.85 $ ramp capacitor, as xc1
+xc2 phib vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ ramp capacitor, as xc1
 .ends phase_drv_slow

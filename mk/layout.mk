@@ -1,0 +1,12 @@
+PYTHON_EXE ?= python3
+BUILD ?= build
+
+.PHONY: layout layout-plot
+
+all: layout
+
+# DRAWN CORE
+# Always redrawn: it takes seconds, and a fault patch must never meet a stale GDS.
+layout:
+	@mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/acc_core.py $(BUILD)/layout/acc_core.gds

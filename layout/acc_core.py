@@ -12,10 +12,11 @@ LAYER = {
     "npc": (95, 20), "capm": (89, 44), "met3_label": (70, 5), "boundary": (235, 4),
 }
 
+SHIELDED = ["a", "h"]     # tracks and spines between vss neighbours
 PORTS = "vin h fb out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd vss".split()
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
-CIN_SIDE = 6.0
+CIN_SIDE = 2.2
 
 
 # DEVICE TABLE
@@ -44,19 +45,6 @@ def dummy(w, l, net):
 
 ROWS = [
     [
-        Group("switch_n", "n", islands=[
-            Island(10, 0.5, "vin a vin a vin", "phi1 phi1 phi1 phi1"),          # xsw1n
-            Island(4, 0.5, "a h a", "phi2 phi2"),                               # xsw2n
-            Island(1, 0.5, "a out", "phi3"),                                    # xsw3n
-        ]),
-        Group("n_followers", "n", islands=[
-            dummy(7.5, 2, "vss"),
-            Island(7.5, 2, "snh dnh snh", "h h"),                               # xmnfh
-            Island(7.5, 2, "snf dnf snf", "fb fb"),                             # xmnff
-            Island(7.5, 2, "snf dnf snf", "fb fb"),
-            Island(7.5, 2, "snh dnh snh", "h h"),
-            dummy(7.5, 2, "vss"),
-        ]),
         Group("n_pair", "n", islands=[
             dummy(3.875, 7.75, "vss"),
             Island(3.875, 7.75, "in1 tn in2 tn in1", "sph spf spf sph"),        # xmnph, xmnpf
@@ -79,21 +67,21 @@ ROWS = [
             dummy(5, 2, "vss"),
             Island(6, 2, "vss tp", "dpf"),                                      # xmngp
         ]),
+        Group("n_followers", "n", islands=[
+            dummy(7.5, 2, "vss"),
+            Island(7.5, 2, "snh dnh snh", "h h"),                               # xmnfh
+            Island(7.5, 2, "snf dnf snf", "fb fb"),                             # xmnff
+            Island(7.5, 2, "snf dnf snf", "fb fb"),
+            Island(7.5, 2, "snh dnh snh", "h h"),
+            dummy(7.5, 2, "vss"),
+        ]),
+        Group("switch_n", "n", islands=[
+            Island(10, 0.5, "vin a vin a vin", "phi1 phi1 phi1 phi1"),          # xsw1n
+            Island(4, 0.5, "a h a", "phi2 phi2"),                               # xsw2n
+            Island(1, 0.5, "a out", "phi3"),                                    # xsw3n
+        ]),
     ],
     [
-        Group("switch_p", "p", "vdd", islands=[
-            Island(10, 0.5, "vin a vin a vin a vin a vin", "phi1b " * 8),      # xsw1p
-            Island(6, 0.5, "a h", "phi2b"),                                     # xsw2p
-            Island(1, 0.5, "a out", "phi3b"),                                   # xsw3p
-        ]),
-        Group("p_diodes", "p", "vdd", islands=[
-            dummy(10, 2, "vdd"),
-            Island(10, 2, "vdd dnh", "dnh"),                                    # xmpdh
-            Island(10, 2, "dnf vdd dnf", "dnf dnf"),                            # xmpdf
-            Island(10, 2, "dnh vdd", "dnh"),
-            dummy(10, 2, "vdd"),
-            Island(12, 2, "vdd tn", "dnf"),                                     # xmpgn
-        ]),
         Group("p_sources", "p", "vdd", islands=[
             dummy(16.875, 9, "vdd"),
             Island(16.875, 9, "vdd sph", "pb"),                                 # xmpsh
@@ -103,18 +91,31 @@ ROWS = [
             Island(13.5, 9, "vdd tp vdd tp", "pb pb pb"),                       # xmpt
             Island(0.5, 0.5, "vdd sph", "phi4b"),                               # xmpb
         ]),
+        Group("p_diodes", "p", "vdd", islands=[
+            dummy(10, 2, "vdd"),
+            Island(10, 2, "vdd dnh", "dnh"),                                    # xmpdh
+            Island(10, 2, "dnf vdd dnf", "dnf dnf"),                            # xmpdf
+            Island(10, 2, "dnh vdd", "dnh"),
+            dummy(10, 2, "vdd"),
+            Island(12, 2, "vdd tn", "dnf"),                                     # xmpgn
+        ]),
+        Group("switch_p", "p", "vdd", islands=[
+            Island(10, 0.5, "vin a vin a vin a vin a vin", "phi1b " * 8),      # xsw1p
+            Island(6, 0.5, "a h", "phi2b"),                                     # xsw2p
+            Island(1, 0.5, "a out", "phi3b"),                                   # xsw3p
+        ]),
     ],
     [
+        Group("p_pair", "p", "vdd", islands=[
+            dummy(11, 5.5, "vdd"),
+            Island(11, 5.5, "ip1 tp ip2 tp ip1", "snh snf snf snh"),            # xmpph, xmppf
+            dummy(11, 5.5, "vdd"),
+        ]),
         Group("p_followers", "p", islands=[
             Island(15, 2, "sph sph dph sph", "sph h h", "sph"),                 # xmpfh
             Island(15, 2, "spf dpf spf", "fb fb", "spf"),                       # xmpff
             Island(15, 2, "spf dpf spf", "fb fb", "spf"),
             Island(15, 2, "sph dph sph sph", "h h sph", "sph"),
-        ]),
-        Group("p_pair", "p", "vdd", islands=[
-            dummy(11, 5.5, "vdd"),
-            Island(11, 5.5, "ip1 tp ip2 tp ip1", "snh snf snf snh"),            # xmpph, xmppf
-            dummy(11, 5.5, "vdd"),
         ]),
     ],
 ]
@@ -287,6 +288,15 @@ def draw_group(canvas, group, x0):
 
 
 # ROWS AND CHANNELS
+def track_order(nets):
+    """Tracks bottom up: the hold and sampling nets each between vss tracks, then the rest."""
+    order = ["vss"] if "vss" in nets or set(SHIELDED) & set(nets) else []
+    for net in SHIELDED:
+        if net in nets:
+            order += [net, "vss"]
+    return order + sorted(set(nets) - set(order))
+
+
 def draw_row(canvas, row, number):
     """A row of groups in its own cell, with every terminal line ending on a via to its track."""
     canvas.cell = canvas.layout.create_cell(f"row_{number}")
@@ -296,39 +306,53 @@ def draw_row(canvas, row, number):
         boxes.append(draw_group(canvas, group, x))
         x = boxes[-1][2] + GROUP_GAP
     high = max(box[3] for box in boxes)
-    tracks = {net: high + 1.0 + k * TRACK_PITCH for k, net in enumerate(sorted(canvas.lines))}
-    for net, lines in canvas.lines.items():
-        for x, bottom in lines:
-            canvas.box("met1", x - LINE / 2, bottom, x + LINE / 2, tracks[net])
-            canvas.square("met1", x, tracks[net], 0.32)
-            canvas.square("via1", x, tracks[net], 0.15)
     starts = {net: min(x for x, _ in lines) for net, lines in canvas.lines.items()}
+    tracks, order = [], track_order(canvas.lines)
+    for k, net in enumerate(order):
+        # a shield starts where the net below it starts
+        start = starts.get(net, 1e9)
+        if net == "vss":
+            start = min(start, starts[tracks[-1][0]] if tracks else start, starts.get(order[k + 1], start) if k + 1 < len(order) else start)
+        tracks.append((net, high + 1.0 + k * TRACK_PITCH, start))
+    for net, lines in canvas.lines.items():
+        y = next(y for name, y, _ in tracks if name == net)
+        assert all(bottom < y for _, bottom in lines), net
+        for x, bottom in lines:
+            canvas.box("met1", x - LINE / 2, bottom, x + LINE / 2, y)
+            canvas.square("met1", x, y, 0.32)
+            canvas.square("via1", x, y, 0.15)
     row_cell, canvas.cell = canvas.cell, canvas.top
-    return row_cell, min(box[1] for box in boxes), max(tracks.values()) + TRACK, boxes[-1][2], tracks, starts
+    return row_cell, min(box[1] for box in boxes), tracks[-1][1] + TRACK, boxes[-1][2], tracks
 
 
 def draw_transistors(canvas):
-    """Rows stacked from y = 0, tracks joined by one met3 spine a net at the right."""
+    """Rows stacked from y = 0, tracks joined by met3 spines at the right, a and h between vss spines."""
     placed, y = [], 0.0
     for number, row in enumerate(ROWS):
-        row_cell, low, high, right, tracks, starts = draw_row(canvas, row, number)
+        row_cell, low, high, right, tracks = draw_row(canvas, row, number)
         shift = snap(y - low)
         canvas.top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(db.DVector(0, shift))))
-        placed.append((shift, tracks, starts, right))
+        placed.append([(net, track + shift, start) for net, track, start in tracks])
         y = high + shift + 2.5
-    right = max(entry[3] for entry in placed)
+    right = max(box.right for box in [canvas.top.dbbox()])
     canvas.box("hvi", -1.0, -1.0, right + 1.0, y)
 
-    nets = sorted({net for _, tracks, _, _ in placed for net in tracks}, key=lambda net: (net not in PORTS, net))
-    spine_x = {net: snap(right + 3.0 + k * SPINE_PITCH) for k, net in enumerate(nets)}
+    nets = {net for tracks in placed for net, _, _ in tracks}
+    order = ["vss"] + [item for net in SHIELDED for item in (net, f"vss {net}")]
+    order += sorted(nets - set(order), key=lambda net: (net not in PORTS, net))
+    spine_x = {net: snap(right + 3.0 + k * SPINE_PITCH) for k, net in enumerate(order)}
+    shields = [spine_x[name] for name in order if name.startswith("vss")]
     reach = {}
-    for shift, tracks, starts, _ in placed:
-        for net, track in tracks.items():
-            track_y = track + shift
-            canvas.box("met2", starts[net] - 0.3, track_y - TRACK / 2, spine_x[net] + 0.3, track_y + TRACK / 2)
-            canvas.square("via2", spine_x[net], track_y, 0.2)
+    for tracks in placed:
+        for net, track_y, start in tracks:
+            end = max(shields) if net == "vss" else spine_x[net]
+            canvas.box("met2", start - 0.3, track_y - TRACK / 2, end + 0.3, track_y + TRACK / 2)
+            for x in shields if net == "vss" else [spine_x[net]]:
+                canvas.square("via2", x, track_y, 0.2)
             low, high = reach.get(net, (track_y, track_y))
             reach[net] = (min(low, track_y), max(high, track_y))
+    for net in SHIELDED:
+        reach[f"vss {net}"] = reach["vss"]
     return spine_x, reach, y
 
 
@@ -338,8 +362,10 @@ def draw_spine(canvas, x, low, high):
 
 # MIM ARRAY
 # Interleaved common centroid: a for C1, h for C2, c for the C1 trim unit at the centre,
-# in a ring of dummies. Row r's C1 units reach up to their bus, C2 units down to theirs.
+# in a ring of dummies. Each gap between unit rows holds one bus, of a and h in turn,
+# so that no a wire runs beside an h wire.
 PATTERN = ["ahahaha", "hahchah", "ahahaha"]
+GAP_NETS = "haha"
 UNIT = 10.0
 PITCH_X, PITCH_Y = 12.0, 14.0
 SHEET_MARGIN = 2.0
@@ -357,6 +383,10 @@ def draw_unit(canvas, x, y, side):
     canvas.box("capm", x, y, x + side, y + side)
     canvas.box("met4", x, y, x + side, y + side)
     via_field(canvas, "via3", x + 0.5, y + 0.5, x + side - 0.5, y + side - 0.5, 0.2, 0.8)
+
+
+def bus_y(row_bottom):
+    return row_bottom - (PITCH_Y - UNIT) / 2
 
 
 def draw_capacitors(canvas, x0, y0):
@@ -377,12 +407,12 @@ def draw_capacitors(canvas, x0, y0):
                 side = CIN_SIDE if kind == "c" else UNIT
                 offset = (UNIT - side) / 2
                 draw_unit(canvas, x + offset, y + offset, side)
-                middle = x + UNIT / 2
-                tab = min(2.0, side) / 2
-                if kind in "ac":
-                    canvas.box("met4", middle - tab, y + offset + side, middle + tab, y + UNIT + 1.6)
+                middle, tab = x + UNIT / 2, min(2.0, side) / 2
+                net = "a" if kind in "ac" else "h"
+                if GAP_NETS[r] == net:
+                    canvas.box("met4", middle - tab, bus_y(y) - BUS / 2, middle + tab, y + offset)
                 else:
-                    canvas.box("met4", middle - tab, y - 1.6, middle + tab, y)
+                    canvas.box("met4", middle - tab, y + offset + side, middle + tab, bus_y(y + PITCH_Y) + BUS / 2)
                 continue
             # dummy tied to the sheet through a tab outwards
             draw_unit(canvas, x, y, UNIT)
@@ -395,15 +425,22 @@ def draw_capacitors(canvas, x0, y0):
                 canvas.box("met4", x + 3.0, edge, x + UNIT - 3.0, edge + 1.4)
                 via_field(canvas, "via3", x + 3.3, edge + 0.4, x + UNIT - 3.3, edge + 1.0, 0.2, 0.8)
 
-    # buses in the gaps between rows
+    # vss shields between neighbouring units of a row, on the sheet
     for r in range(rows):
-        x, y = corner(r, 0)
-        right_end = corner(r, columns - 1)[0] + UNIT
-        canvas.box("met4", left_spine[0], y + UNIT + 0.6, right_end, y + UNIT + 0.6 + BUS)
-        canvas.box("met4", x, y - 0.6 - BUS, right_spine[1], y - 0.6)
-    top = corner(rows - 1, 0)[1] + UNIT + 0.6 + BUS
-    bottom = corner(0, 0)[1] - 0.6 - BUS
-    return left_spine, right_spine, bottom, top, sheet
+        for c in range(-1, columns):
+            x, y = corner(r, c)
+            middle = x + UNIT + (PITCH_X - UNIT) / 2
+            canvas.box("met4", middle - 0.3, y - 0.3, middle + 0.3, y + UNIT + 0.3)
+            via_field(canvas, "via3", middle - 0.1, y + 0.5, middle + 0.1, y + UNIT - 0.5, 0.2, 0.8)
+
+    # buses in the gaps between rows
+    ends = {"a": (left_spine[0], corner(0, columns - 1)[0] + UNIT),
+            "h": (corner(0, 0)[0], right_spine[1])}
+    for gap, net in enumerate(GAP_NETS):
+        y = bus_y(corner(gap, 0)[1])
+        canvas.box("met4", ends[net][0], y - BUS / 2, ends[net][1], y + BUS / 2)
+    top = bus_y(corner(rows, 0)[1]) + BUS / 2
+    return left_spine, right_spine, top, sheet
 
 
 def build(path):
@@ -412,9 +449,9 @@ def build(path):
 
     # capacitor array above the rows, fed from the a and h spines
     feed_a, feed_h, feed_vss = rows_top + 2.0, rows_top + 5.0, rows_top + 12.0
-    left_spine, right_spine, bus_bottom, bus_top, sheet = draw_capacitors(canvas, 6.0, rows_top + 12.0)
+    left_spine, right_spine, bus_top, sheet = draw_capacitors(canvas, 6.0, rows_top + 12.0)
     canvas.box("met4", left_spine[0], feed_a - 0.8, left_spine[1], bus_top)
-    canvas.box("met4", right_spine[0], feed_h - 0.6, right_spine[1], bus_top - 2.0)
+    canvas.box("met4", right_spine[0], feed_h - 0.6, right_spine[1], bus_top - PITCH_Y)
 
     # a: met4 spine down to met5, across to the a spine, down to met3
     middle = sum(left_spine) / 2

@@ -10,3 +10,9 @@ all: layout
 layout:
 	@mkdir -p $(BUILD)/layout
 	$(PYTHON_EXE) layout/acc_core.py $(BUILD)/layout/acc_core.gds
+
+# LAYOUT PLOT
+LAYER_PROPERTIES ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(BUILD)/layout/acc_core.gds doc/plots/acc_core_layout.png $(LAYER_PROPERTIES)

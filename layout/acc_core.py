@@ -12,7 +12,7 @@ LAYER = {
     "npc": (95, 20), "capm": (89, 44), "met3_label": (70, 5), "boundary": (235, 4),
 }
 
-SHIELDED = ["a", "h"]     # tracks and spines between vss neighbours
+FIRST = ["a", "h"]        # nearest the rows' ends
 PORTS = "vin h fb out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd vss".split()
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
@@ -288,13 +288,18 @@ def draw_group(canvas, group, x0):
 
 
 # ROWS AND CHANNELS
+def net_order(nets):
+    """a and h first, then the ports and the inner nets; vss left out."""
+    rest = sorted(set(nets) - set(FIRST) - {"vss"}, key=lambda net: (net not in PORTS, net))
+    return [net for net in FIRST if net in nets] + rest
+
+
 def track_order(nets):
-    """Tracks bottom up: the hold and sampling nets each between vss tracks, then the rest."""
-    order = ["vss"] if "vss" in nets or set(SHIELDED) & set(nets) else []
-    for net in SHIELDED:
-        if net in nets:
-            order += [net, "vss"]
-    return order + sorted(set(nets) - set(order))
+    """Tracks bottom up, every net between vss tracks."""
+    order = ["vss"]
+    for net in net_order(nets):
+        order += [net, "vss"]
+    return order
 
 
 def draw_row(canvas, row, number):
@@ -326,7 +331,7 @@ def draw_row(canvas, row, number):
 
 
 def draw_transistors(canvas):
-    """Rows stacked from y = 0, tracks joined by met3 spines at the right, a and h between vss spines."""
+    """Rows stacked from y = 0, tracks joined by met3 spines at the right, every spine between vss spines."""
     placed, y = [], 0.0
     for number, row in enumerate(ROWS):
         row_cell, low, high, right, tracks = draw_row(canvas, row, number)
@@ -338,8 +343,7 @@ def draw_transistors(canvas):
     canvas.box("hvi", -1.0, -1.0, right + 1.0, y)
 
     nets = {net for tracks in placed for net, _, _ in tracks}
-    order = ["vss"] + [item for net in SHIELDED for item in (net, f"vss {net}")]
-    order += sorted(nets - set(order), key=lambda net: (net not in PORTS, net))
+    order = ["vss"] + [item for net in net_order(nets) for item in (net, f"vss {net}")]
     spine_x = {net: snap(right + 3.0 + k * SPINE_PITCH) for k, net in enumerate(order)}
     shields = [spine_x[name] for name in order if name.startswith("vss")]
     reach = {}
@@ -351,8 +355,9 @@ def draw_transistors(canvas):
                 canvas.square("via2", x, track_y, 0.2)
             low, high = reach.get(net, (track_y, track_y))
             reach[net] = (min(low, track_y), max(high, track_y))
-    for net in SHIELDED:
-        reach[f"vss {net}"] = reach["vss"]
+    for name in order:
+        if name.startswith("vss "):
+            reach[name] = reach["vss"]
     return spine_x, reach, y
 
 
@@ -448,13 +453,12 @@ def build(path):
     spine_x, reach, rows_top = draw_transistors(canvas)
 
     # capacitor array above the rows, fed from the a and h spines
-    feed_a, feed_h, feed_vss = rows_top + 2.0, rows_top + 5.0, rows_top + 12.0
+    feed_a, feed_h = rows_top + 2.0, rows_top + 5.0
     left_spine, right_spine, bus_top, sheet = draw_capacitors(canvas, 6.0, rows_top + 12.0)
     canvas.box("met4", left_spine[0], feed_a - 0.8, left_spine[1], bus_top)
     canvas.box("met4", right_spine[0], feed_h - 0.6, right_spine[1], bus_top - PITCH_Y)
 
     # a: met4 spine down to met5, across to the a spine, down to met3
-    middle = sum(left_spine) / 2
     canvas.box("met5", left_spine[0], feed_a - 0.8, spine_x["a"] + 0.8, feed_a + 0.8)
     via_field(canvas, "via4", left_spine[0] + 0.2, feed_a - 0.6, left_spine[1] - 0.2, feed_a + 0.6, 0.8, 1.6)
     canvas.square("via4", spine_x["a"], feed_a, 0.8)
@@ -481,7 +485,8 @@ def build(path):
             canvas.label("met3_label", net, x, low)
 
     canvas.top.flatten(True)
-    canvas.box("boundary", *[v for v in (lambda b: (b.left, b.bottom, b.right, b.top))(canvas.top.dbbox())])
+    extent = canvas.top.dbbox()
+    canvas.box("boundary", extent.left, extent.bottom, extent.right, extent.top)
     canvas.layout.write(path)
 
 

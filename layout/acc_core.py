@@ -9,116 +9,184 @@ LAYER = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "capm": (89, 44), "met3_label": (70, 5), "boundary": (235, 4),
+    "npc": (95, 20), "capm": (89, 44), "met2_label": (69, 5), "met3_label": (70, 5),
+    "boundary": (235, 4),
 }
 
-FIRST = ["a", "h"]        # nearest the rows' ends
 PORTS = "vin h fb out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd vss".split()
+SUPPLIES = ["vdd", "vss"]
+H_SIDE = ["h", "sph", "snh", "dph", "dnh"]
+FB_SIDE = ["fb", "spf", "snf", "dpf", "dnf"]
+TWIN = dict(zip(H_SIDE, FB_SIDE)) | dict(zip(FB_SIDE, H_SIDE))
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
-CIN_SIDE = 2.2
+CIN_SIDE = 3.3
+
+
+# DEVICE SIZES
+# W and L (um) of each device as in the cell files; the islands below split W into fingers.
+SIZE = {
+    "xmnfh": (30, 2), "xmnff": (30, 2),
+    "xmnsh": (13.4, 4.5), "xmnsf": (13.4, 4.5),
+    "xmpfh": (60, 2), "xmpff": (60, 2),
+    "xmpsh": (33.75, 9), "xmpsf": (33.75, 9),
+    "xmnph": (7.75, 7.75), "xmnpf": (7.75, 7.75),
+    "xmnt": (16.2, 4.5),
+    "xmpph": (22, 5.5), "xmppf": (22, 5.5),
+    "xmpt": (40.5, 9),
+    "xmnb": (0.42, 1.5),
+    "xmpb": (0.5, 0.5),
+    "xmpdh": (20, 2), "xmpdf": (20, 2), "xmpgn": (10, 2),
+    "xmndh": (10, 2), "xmndf": (10, 2), "xmngp": (5, 2),
+    "xmpkh": (6.75, 9), "xmpkf": (6.75, 9),
+    "xmnkh": (2.68, 4.5), "xmnkf": (2.68, 4.5),
+    "xmpch": (20, 1), "xmpcf": (20, 1),
+    "xmnch": (10, 1), "xmncf": (10, 1),
+    "xsw1n": (40, 0.5), "xsw1p": (80, 0.5),
+    "xsw2n": (8, 0.5), "xsw2p": (6, 0.5),
+    "xsw3n": (1, 0.5), "xsw3p": (1, 0.5),
+}
 
 
 # DEVICE TABLE
-# An island is one diffusion: its contact columns and the gates between them, left to right.
+# An island is one diffusion of one device (or of a matched pair of equal size): its contact
+# columns and the gates between them, left to right. fingers is the device's total finger count.
 # A finger whose gate and both columns are on one net is a dummy, which LVS drops.
 @dataclass
 class Island:
-    w: float
-    l: float
+    device: str
+    fingers: int
     columns: str
     gates: str
-    bulk: str = ""
+
+    @property
+    def w(self):
+        return SIZE[self.device][0] / self.fingers
+
+    @property
+    def l(self):
+        return SIZE[self.device][1]
 
 
 @dataclass
 class Group:
     name: str
     kind: str                 # "n" or "p"
-    well: str = ""            # net of a shared n-well, or "" for one well per island
+    well: str = ""            # net of a shared n-well
     islands: list = field(default_factory=list)
+    wells: list = field(default_factory=list)      # (bulk, islands) for one n-well per island set
 
 
-def dummy(w, l, net):
-    return Island(w, l, f"{net} {net}", net)
+def dummy(device, fingers, net):
+    return Island(device, fingers, f"{net} {net}", net)
 
 
-ROWS = [
-    [
-        Group("n_pair", "n", islands=[
-            dummy(3.875, 7.75, "vss"),
-            Island(3.875, 7.75, "in1 tn in2 tn in1", "sph spf spf sph"),        # xmnph, xmnpf
-            dummy(3.875, 7.75, "vss"),
-        ]),
-        Group("n_sinks", "n", islands=[
-            dummy(6.7, 4.5, "vss"),
-            Island(6.7, 4.5, "vss snh", "nb"),                                  # xmnsh
-            Island(6.7, 4.5, "snf vss snf", "nb nb"),                           # xmnsf
-            Island(6.7, 4.5, "snh vss", "nb"),
-            dummy(6.7, 4.5, "vss"),
-            Island(8.1, 4.5, "vss tn vss", "nb nb"),                            # xmnt
-            Island(0.42, 1.5, "vss snh", "phi4"),                               # xmnb
-        ]),
-        Group("n_diodes", "n", islands=[
-            dummy(5, 2, "vss"),
-            Island(5, 2, "vss dph", "dph"),                                     # xmndh
-            Island(5, 2, "dpf vss dpf", "dpf dpf"),                             # xmndf
-            Island(5, 2, "dph vss", "dph"),
-            dummy(5, 2, "vss"),
-            Island(6, 2, "vss tp", "dpf"),                                      # xmngp
-        ]),
-        Group("n_followers", "n", islands=[
-            dummy(7.5, 2, "vss"),
-            Island(7.5, 2, "snh dnh snh", "h h"),                               # xmnfh
-            Island(7.5, 2, "snf dnf snf", "fb fb"),                             # xmnff
-            Island(7.5, 2, "snf dnf snf", "fb fb"),
-            Island(7.5, 2, "snh dnh snh", "h h"),
-            dummy(7.5, 2, "vss"),
-        ]),
-        Group("switch_n", "n", islands=[
-            Island(10, 0.5, "vin a vin a vin", "phi1 phi1 phi1 phi1"),          # xsw1n
-            Island(4, 0.5, "a h a", "phi2 phi2"),                               # xsw2n
-            Island(1, 0.5, "a out", "phi3"),                                    # xsw3n
-        ]),
-    ],
-    [
-        Group("p_sources", "p", "vdd", islands=[
-            dummy(16.875, 9, "vdd"),
-            Island(16.875, 9, "vdd sph", "pb"),                                 # xmpsh
-            Island(16.875, 9, "spf vdd spf", "pb pb"),                          # xmpsf
-            Island(16.875, 9, "sph vdd", "pb"),
-            dummy(16.875, 9, "vdd"),
-            Island(13.5, 9, "vdd tp vdd tp", "pb pb pb"),                       # xmpt
-            Island(0.5, 0.5, "vdd sph", "phi4b"),                               # xmpb
-        ]),
-        Group("p_diodes", "p", "vdd", islands=[
-            dummy(10, 2, "vdd"),
-            Island(10, 2, "vdd dnh", "dnh"),                                    # xmpdh
-            Island(10, 2, "dnf vdd dnf", "dnf dnf"),                            # xmpdf
-            Island(10, 2, "dnh vdd", "dnh"),
-            dummy(10, 2, "vdd"),
-            Island(12, 2, "vdd tn", "dnf"),                                     # xmpgn
-        ]),
-        Group("switch_p", "p", "vdd", islands=[
-            Island(10, 0.5, "vin a vin a vin a vin a vin", "phi1b " * 8),      # xsw1p
-            Island(6, 0.5, "a h", "phi2b"),                                     # xsw2p
-            Island(1, 0.5, "a out", "phi3b"),                                   # xsw3p
-        ]),
-    ],
-    [
-        Group("p_pair", "p", "vdd", islands=[
-            dummy(11, 5.5, "vdd"),
-            Island(11, 5.5, "ip1 tp ip2 tp ip1", "snh snf snf snh"),            # xmpph, xmppf
-            dummy(11, 5.5, "vdd"),
-        ]),
-        Group("p_followers", "p", islands=[
-            Island(15, 2, "sph sph dph sph", "sph h h", "sph"),                 # xmpfh
-            Island(15, 2, "spf dpf spf", "fb fb", "spf"),                       # xmpff
-            Island(15, 2, "spf dpf spf", "fb fb", "spf"),
-            Island(15, 2, "sph dph sph sph", "h h sph", "sph"),
-        ]),
-    ],
+P_SOURCES = Group("p_sources", "p", "vdd", islands=[
+    dummy("xmpsh", 2, "vdd"),
+    Island("xmpsh", 2, "vdd sph", "pb"),
+    Island("xmpsf", 2, "spf vdd spf", "pb pb"),
+    Island("xmpsh", 2, "sph vdd", "pb"),
+    dummy("xmpsh", 2, "vdd"),
+    Island("xmpt", 3, "vdd tp vdd tp", "pb pb pb"),
+    Island("xmpb", 1, "vdd sph", "phi4b"),
+])
+N_PAIR = Group("n_pair", "n", islands=[
+    dummy("xmnph", 2, "vss"),
+    Island("xmnph", 2, "in1 tn in2 tn in1", "sph spf spf sph"),          # xmnph, xmnpf
+    dummy("xmnph", 2, "vss"),
+])
+N_DIODES = Group("n_diodes", "n", islands=[
+    dummy("xmndh", 2, "vss"),
+    Island("xmndh", 2, "vss dph", "dph"),
+    Island("xmndf", 2, "dpf vss dpf", "dpf dpf"),
+    Island("xmndh", 2, "dph vss", "dph"),
+    dummy("xmndh", 2, "vss"),
+    Island("xmngp", 1, "vss tp", "dpf"),
+])
+P_KEEP = Group("p_keep", "p", "vdd", islands=[
+    dummy("xmpkh", 2, "vdd"),
+    Island("xmpkh", 2, "vdd dph", "pb"),
+    Island("xmpkf", 2, "dpf vdd dpf", "pb pb"),
+    Island("xmpkh", 2, "dph vdd", "pb"),
+    dummy("xmpkh", 2, "vdd"),
+])
+# Each follower island sits in its own n-well on its source, with a clamp island beside it.
+# An n-well loads its net with 0.12 fF/um2, so the wells hold no dummies.
+P_FOLLOWERS = Group("p_followers", "p", wells=[
+    ("sph", [Island("xmpch", 2, "vss sph", "pb"), Island("xmpfh", 6, "sph dph sph dph", "h h h")]),
+    ("spf", [Island("xmpcf", 2, "vss spf", "pb"), Island("xmpff", 6, "spf dpf spf dpf", "fb fb fb")]),
+    ("spf", [Island("xmpff", 6, "dpf spf dpf spf", "fb fb fb"), Island("xmpcf", 2, "spf vss", "pb")]),
+    ("sph", [Island("xmpfh", 6, "dph sph dph sph", "h h h"), Island("xmpch", 2, "sph vss", "pb")]),
+])
+N_FOLLOWERS = Group("n_followers", "n", islands=[
+    dummy("xmnfh", 4, "vss"),
+    Island("xmnch", 2, "vdd snh", "nb"),
+    Island("xmncf", 2, "vdd snf", "nb"),
+    Island("xmnfh", 4, "snh dnh snh", "h h"),
+    Island("xmnff", 4, "snf dnf snf", "fb fb"),
+    Island("xmnff", 4, "snf dnf snf", "fb fb"),
+    Island("xmnfh", 4, "snh dnh snh", "h h"),
+    Island("xmncf", 2, "snf vdd", "nb"),
+    Island("xmnch", 2, "snh vdd", "nb"),
+    dummy("xmnfh", 4, "vss"),
+])
+P_DIODES = Group("p_diodes", "p", "vdd", islands=[
+    dummy("xmpdh", 2, "vdd"),
+    Island("xmpdh", 2, "vdd dnh", "dnh"),
+    Island("xmpdf", 2, "dnf vdd dnf", "dnf dnf"),
+    Island("xmpdh", 2, "dnh vdd", "dnh"),
+    dummy("xmpdh", 2, "vdd"),
+    Island("xmpgn", 1, "vdd tn", "dnf"),
+])
+N_KEEP = Group("n_keep", "n", islands=[
+    dummy("xmnkh", 2, "vss"),
+    Island("xmnkh", 2, "vss dnh", "nb"),
+    Island("xmnkf", 2, "dnf vss dnf", "nb nb"),
+    Island("xmnkh", 2, "dnh vss", "nb"),
+    dummy("xmnkh", 2, "vss"),
+])
+P_PAIR = Group("p_pair", "p", "vdd", islands=[
+    dummy("xmpph", 2, "vdd"),
+    Island("xmpph", 2, "ip1 tp ip2 tp ip1", "snh snf snf snh"),          # xmpph, xmppf
+    dummy("xmpph", 2, "vdd"),
+])
+N_SINKS = Group("n_sinks", "n", islands=[
+    dummy("xmnsh", 2, "vss"),
+    Island("xmnsh", 2, "vss snh", "nb"),
+    Island("xmnsf", 2, "snf vss snf", "nb nb"),
+    Island("xmnsh", 2, "snh vss", "nb"),
+    dummy("xmnsh", 2, "vss"),
+    Island("xmnt", 2, "vss tn vss", "nb nb"),
+    Island("xmnb", 1, "vss snh", "phi4"),
+])
+SWITCH_N = Group("switch_n", "n", islands=[
+    Island("xsw1n", 4, "vin a vin a vin", "phi1 phi1 phi1 phi1"),
+    Island("xsw3n", 1, "a out", "phi3"),
+    Island("xsw2n", 2, "a h a", "phi2 phi2"),
+])
+SWITCH_P = Group("switch_p", "p", "vdd", islands=[
+    Island("xsw1p", 8, "vin a vin a vin a vin a vin", "phi1b " * 8),
+    Island("xsw3p", 1, "a out", "phi3b"),
+    Island("xsw2p", 1, "a h", "phi2b"),
+])
+
+# FLOORPLAN
+# Bands top down, each centred on x = 0. The lower half is the upper half mirrored in y, so
+# the followers' gate channels meet in the middle and every group sits between the groups
+# it shares nets with.
+BANDS = [
+    [P_SOURCES], [N_PAIR], [N_DIODES, P_KEEP], [P_FOLLOWERS],
+    [N_FOLLOWERS], [P_DIODES, N_KEEP], [P_PAIR], [N_SINKS],
 ]
+FLIPPED = 4           # bands from here on are mirrored in y
+
+# met3 verticals joining a net's tracks across bands (x in um); twins mirror about x = 0
+VERTICAL = {
+    "sph": -19.0, "spf": 19.0, "snh": -19.0, "snf": 19.0,
+    "dph": -13.0, "dpf": 13.0, "dnh": -13.0, "dnf": 13.0,
+    "h": -4.0, "fb": 4.0,
+    "tp": -1.0, "tn": 1.0, "pb": -7.0, "nb": -7.0,
+}
 
 
 # RULES (um)
@@ -133,10 +201,12 @@ WELL_MARGIN = 0.4     # ring to the n-well edge
 ISLAND_GAP = 1.2
 WELL_ISLAND_GAP = 3.0
 GROUP_GAP = 3.5
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
+SIDE_GAP = 1.2        # extra space between the sides, and on either side of the supply tracks
 TRACK = 0.32
 LINE = 0.23
-SPINE_PITCH = 1.0
+CHANNEL_MARGIN = 0.9  # group edge to the nearest track
+BAND_GAP = 1.0
 SPINE = 0.4
 
 
@@ -151,7 +221,7 @@ class Canvas:
         self.top = self.layout.create_cell(name)
         self.cell = self.top
         self.index = {key: self.layout.layer(*number) for key, number in LAYER.items()}
-        self.lines = {}        # net -> [(x, y_bottom)] met1 lines waiting for their track
+        self.pins = []         # (net, x, y, direction): a met1 line from y towards its track
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -163,8 +233,8 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def line(self, net, x, y_bottom):
-        self.lines.setdefault(net, []).append((x, y_bottom))
+    def pin(self, net, x, y, direction):
+        self.pins.append((net, x, y, direction))
 
 
 def cuts(low, high, pitch, margin):
@@ -182,7 +252,7 @@ def island_length(island):
 
 
 def draw_island(canvas, island, x0):
-    """Diffusion from (x0, 0); gate pads below it, every terminal a met1 line going up."""
+    """Diffusion from (x0, 0); source and drain lines go up, gate lines go down from pads below."""
     columns, gates = island.columns.split(), island.gates.split()
     assert len(columns) == len(gates) + 1, island
     length, w, pitch = island_length(island), island.w, island.l + INNER
@@ -204,7 +274,7 @@ def draw_island(canvas, island, x0):
         mcons = cuts(centres[0] - CUT / 2, centres[-1] + CUT / 2, 0.36, 0.0)
         for y in mcons:
             canvas.square("mcon", centre, y, CUT)
-        canvas.line(net, centre, mcons[0] - CUT / 2 - 0.06)
+        canvas.pin(net, centre, mcons[0] - CUT / 2 - 0.06, 1)
 
     # gates with their contact pads below the diffusion
     pad_y = -PAD_GAP - 0.165
@@ -216,12 +286,12 @@ def draw_island(canvas, island, x0):
         canvas.box("li", centre - CUT / 2, pad_y - 0.195, centre + CUT / 2, pad_y + 0.195)
         canvas.square("mcon", centre, pad_y, CUT)
         canvas.box("npc", centre - 0.2, pad_y - 0.2, centre + 0.2, pad_y + 0.2)
-        canvas.line(net, centre, pad_y - CUT / 2 - 0.06)
+        canvas.pin(net, centre, pad_y + CUT / 2 + 0.06, -1)
     return length
 
 
 def draw_ring(canvas, kind, net, x1, y1, x2, y2):
-    """Tap ring whose inner edge is (x1, y1, x2, y2), tied to net by a met1 line from its top left."""
+    """Tap ring whose inner edge is (x1, y1, x2, y2), tied to net by a line up from its top left."""
     implant = "psdm" if kind == "p" else "nsdm"
     outer = (x1 - RING, y1 - RING, x2 + RING, y2 + RING)
     sides = [(outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
@@ -238,17 +308,17 @@ def draw_ring(canvas, kind, net, x1, y1, x2, y2):
         canvas.square("licon", middle[0], y, CUT)
         canvas.square("licon", middle[2], y, CUT)
     canvas.square("mcon", middle[0], middle[3], CUT)
-    canvas.line(net, middle[0], middle[3] - CUT / 2 - 0.06)
+    canvas.pin(net, middle[0], middle[3] - CUT / 2 - 0.06, 1)
     return outer
 
 
 def draw_islands(canvas, kind, islands, x0):
     """Islands side by side from x0 with their implant; returns their extent."""
-    x, top, gap = x0, 0.0, ISLAND_GAP
+    x, top = x0, 0.0
     for island in islands:
-        x += draw_island(canvas, island, x) + gap
+        x += draw_island(canvas, island, x) + ISLAND_GAP
         top = max(top, island.w)
-    right = x - gap
+    right = x - ISLAND_GAP
     implant = "nsdm" if kind == "n" else "psdm"
     canvas.box(implant, x0 - 0.125, -0.125, right + 0.125, top + 0.125)
     if kind == "n":
@@ -259,7 +329,7 @@ def draw_islands(canvas, kind, islands, x0):
 def draw_group(canvas, group, x0):
     """A matched group inside its guard ring; returns the outer box of the group."""
     bottom = -PAD_GAP - 0.33 - RING_MARGIN
-    if group.kind == "n" or group.well:
+    if not group.wells:
         start = x0 + RING + RING_MARGIN + (WELL_MARGIN if group.well else 0)
         right, top = draw_islands(canvas, group.kind, group.islands, start)
         inner = (start - RING_MARGIN, bottom, right + RING_MARGIN, top + RING_MARGIN)
@@ -270,12 +340,12 @@ def draw_group(canvas, group, x0):
             canvas.box("nwell", *outer)
         return outer
 
-    # one n-well for each island, tied to the island's bulk, all in a p+ ring on vss
+    # one n-well for each island set, tied to its bulk, all in a p+ ring on vss
     start = x0 + 2 * RING + RING_MARGIN + WELL_MARGIN + 0.6
     x, well_boxes = start, []
-    for island in group.islands:
-        right, top = draw_islands(canvas, "p", [island], x)
-        ring = draw_ring(canvas, "n", island.bulk, x - RING_MARGIN, bottom, right + RING_MARGIN, top + RING_MARGIN)
+    for bulk, islands in group.wells:
+        right, top = draw_islands(canvas, "p", islands, x)
+        ring = draw_ring(canvas, "n", bulk, x - RING_MARGIN, bottom, right + RING_MARGIN, top + RING_MARGIN)
         well = (ring[0] - WELL_MARGIN, ring[1] - WELL_MARGIN, ring[2] + WELL_MARGIN, ring[3] + WELL_MARGIN)
         canvas.box("nwell", *well)
         well_boxes.append(well)
@@ -285,86 +355,147 @@ def draw_group(canvas, group, x0):
     return draw_ring(canvas, "p", "vss", *inner)
 
 
+# BANDS AND CHANNELS
+def channel_order(nets, h_first):
+    """Tracks from the group outwards: one side's nets, the others, the supplies, the other side's."""
+    near, far = (H_SIDE, FB_SIDE) if h_first else (FB_SIDE, H_SIDE)
+    rank = lambda net: (0 if net in near else 2 if net in SUPPLIES else 3 if net in far else 1, net)  # noqa: E731
+    return sorted(nets, key=rank)
 
 
-# ROWS AND CHANNELS
-def net_order(nets):
-    """a and h first, then the ports and the inner nets; vss left out."""
-    rest = sorted(set(nets) - set(FIRST) - {"vss"}, key=lambda net: (net not in PORTS, net))
-    return [net for net in FIRST if net in nets] + rest
+def channel_tracks(nets, edge, direction, h_first):
+    """Track centres for the nets of one channel, from edge outwards in direction."""
+    tracks, offset, previous = {}, CHANNEL_MARGIN, None
+    for net in channel_order(nets, h_first):
+        if previous is not None:
+            offset += TRACK_PITCH
+            sides = {previous, net}
+            if sides & set(H_SIDE) and sides & set(FB_SIDE) or len(sides & set(SUPPLIES)) == 1:
+                offset += SIDE_GAP
+        tracks[net] = edge + direction * offset
+        previous = net
+    return tracks, offset + TRACK / 2 + CHANNEL_MARGIN
 
 
-def track_order(nets):
-    """Tracks bottom up, every net between vss tracks."""
-    order = ["vss"]
-    for net in net_order(nets):
-        order += [net, "vss"]
-    return order
+class Router:
+    """Met1 lines up or down to met2 tracks in the channels, met3 verticals between channels."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = []      # [net, y, [x of pins and joints], channel, supply span]
+        self.channels = 0
+        self.joints = {}      # net -> [y] where the vertical must reach beyond its tracks
+
+    def add_channel(self, pins, tracks, supply=None):
+        self.channels += 1
+        spans = {}
+        for net, x, y, _ in pins:
+            self.canvas.box("met1", x - LINE / 2, min(y, tracks[net]), x + LINE / 2, max(y, tracks[net]))
+            self.canvas.square("met1", x, tracks[net], 0.32)
+            self.canvas.square("via1", x, tracks[net], 0.15)
+            spans.setdefault(net, []).append(x)
+        for net, xs in spans.items():
+            self.tracks.append([net, tracks[net], xs, self.channels, supply])
+        return self.channels
+
+    def track(self, net, channel):
+        return next(track for track in self.tracks if track[0] == net and track[3] == channel)
+
+    def draw(self, supply_x):
+        canvas = self.canvas
+        reach = {}
+        for net, y, xs, _, _ in self.tracks:
+            if net in VERTICAL:
+                xs.append(VERTICAL[net])
+                low, high = reach.get(net, (y, y))
+                reach[net] = (min(low, y), max(high, y))
+
+        # twins in one channel get one symmetric span
+        extent = {(net, channel): (min(xs), max(xs)) for net, _, xs, channel, _ in self.tracks}
+        for net, y, xs, channel, supply in self.tracks:
+            joins = []
+            if net in SUPPLIES and supply is None:
+                left, right = -supply_x[net], supply_x[net]
+                joins = [left, right]
+            elif net in SUPPLIES:
+                left, right = min(xs + [supply[net]]), max(xs + [supply[net]])
+                joins = [supply[net]]
+            else:
+                left, right = extent[(net, channel)]
+                twin = extent.get((TWIN.get(net), channel))
+                if twin:
+                    half = max(abs(left), abs(right), abs(twin[0]), abs(twin[1]))
+                    left, right = -half, half
+                if net in VERTICAL:
+                    joins = [VERTICAL[net]]
+            canvas.box("met2", left - 0.3, y - TRACK / 2, right + 0.3, y + TRACK / 2)
+            for x in joins:
+                canvas.square("via2", x, y, 0.2)
+                canvas.square("met3", x, y, 0.4)
+            if net in PORTS and net not in SUPPLIES:
+                canvas.label("met2_label", net, (left + right) / 2, y)
+
+        for net, ys in self.joints.items():
+            low, high = reach.get(net, (ys[0], ys[0]))
+            reach[net] = (min([low] + ys), max([high] + ys))
+        counts = {}
+        for net, *_ in self.tracks:
+            counts[net] = counts.get(net, 0) + 1
+        for net, count in counts.items():
+            assert count == 1 or net in VERTICAL or net in SUPPLIES, f"{net} has {count} tracks and no vertical"
+        for net, (low, high) in reach.items():
+            if net not in SUPPLIES:
+                x = VERTICAL[net]
+                canvas.box("met3", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
 
 
-def draw_row(canvas, row, number):
-    """A row of groups in its own cell, with every terminal line ending on a via to its track."""
-    canvas.cell = canvas.layout.create_cell(f"row_{number}")
-    canvas.lines = {}
+def band_cell(canvas, groups, number):
+    """Groups side by side in a cell of their own; returns the cell, its box and its pins."""
+    canvas.cell = canvas.layout.create_cell(f"band_{number}")
+    canvas.pins = []
     x, boxes = 0.0, []
-    for group in row:
+    for group in groups:
         boxes.append(draw_group(canvas, group, x))
         x = boxes[-1][2] + GROUP_GAP
-    high = max(box[3] for box in boxes)
-    starts = {net: min(x for x, _ in lines) for net, lines in canvas.lines.items()}
-    tracks, order = [], track_order(canvas.lines)
-    for k, net in enumerate(order):
-        # a shield starts where the net below it starts
-        start = starts.get(net, 1e9)
-        if net == "vss":
-            start = min(start, starts[tracks[-1][0]] if tracks else start, starts.get(order[k + 1], start) if k + 1 < len(order) else start)
-        tracks.append((net, high + 1.0 + k * TRACK_PITCH, start))
-    for net, lines in canvas.lines.items():
-        y = next(y for name, y, _ in tracks if name == net)
-        assert all(bottom < y for _, bottom in lines), net
-        for x, bottom in lines:
-            canvas.box("met1", x - LINE / 2, bottom, x + LINE / 2, y)
-            canvas.square("met1", x, y, 0.32)
-            canvas.square("via1", x, y, 0.15)
-    row_cell, canvas.cell = canvas.cell, canvas.top
-    return row_cell, min(box[1] for box in boxes), tracks[-1][1] + TRACK, boxes[-1][2], tracks
+    box = (boxes[0][0], min(b[1] for b in boxes), boxes[-1][2], max(b[3] for b in boxes))
+    cell, canvas.cell = canvas.cell, canvas.top
+    return cell, box, canvas.pins
 
 
-def draw_transistors(canvas):
-    """Rows stacked from y = 0, tracks joined by met3 spines at the right, every spine between vss spines."""
-    placed, y = [], 0.0
-    for number, row in enumerate(ROWS):
-        row_cell, low, high, right, tracks = draw_row(canvas, row, number)
-        shift = snap(y - low)
-        canvas.top.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(db.DVector(0, shift))))
-        placed.append([(net, track + shift, start) for net, track, start in tracks])
-        y = high + shift + 2.5
-    right = max(box.right for box in [canvas.top.dbbox()])
-    canvas.box("hvi", -1.0, -1.0, right + 1.0, y)
+def place(canvas, cell, box, pins, top, flip, router, h_first, left=None, supply=None):
+    """Places a band with its channels below top, centred on x = 0 or from left.
 
-    nets = {net for tracks in placed for net, _, _ in tracks}
-    order = ["vss"] + [item for net in net_order(nets) for item in (net, f"vss {net}")]
-    spine_x = {net: snap(right + 3.0 + k * SPINE_PITCH) for k, net in enumerate(order)}
-    shields = [spine_x[name] for name in order if name.startswith("vss")]
-    reach = {}
-    for tracks in placed:
-        for net, track_y, start in tracks:
-            end = max(shields) if net == "vss" else spine_x[net]
-            canvas.box("met2", start - 0.3, track_y - TRACK / 2, end + 0.3, track_y + TRACK / 2)
-            for x in shields if net == "vss" else [spine_x[net]]:
-                canvas.square("via2", x, track_y, 0.2)
-            low, high = reach.get(net, (track_y, track_y))
-            reach[net] = (min(low, track_y), max(high, track_y))
-    for name in order:
-        if name.startswith("vss "):
-            reach[name] = reach["vss"]
-    return spine_x, reach, y
+    Returns the bottom of its lower channel, the band's half width, the y range of its groups
+    and the ids of its upper and lower channels."""
+    centre = (box[0] + box[2]) / 2 if left is None else box[0] - left
+    sign = -1 if flip else 1
+    moved = [(net, snap(x - centre), sign * y, sign * direction) for net, x, y, direction in pins]
+    band_low, band_high = (-box[3], -box[1]) if flip else (box[1], box[3])
+    up = [pin for pin in moved if pin[3] > 0]
+    down = [pin for pin in moved if pin[3] < 0]
+    above, above_height = channel_tracks({pin[0] for pin in up}, 0.0, 1, h_first)
+    below, below_height = channel_tracks({pin[0] for pin in down}, 0.0, -1, h_first)
+    shift = snap(top - above_height - band_high)
+    transform = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(-snap(centre), shift))
+    canvas.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+    shifted = lambda items: [(n, x, y + shift, d) for n, x, y, d in items]  # noqa: E731
+    upper = router.add_channel(shifted(up), {net: band_high + shift + y for net, y in above.items()}, supply)
+    lower = router.add_channel(shifted(down), {net: band_low + shift + y for net, y in below.items()}, supply)
+    body = (band_low + shift, band_high + shift)
+    return band_low + shift - below_height, (box[2] - box[0]) / 2, body, (upper, lower)
 
 
-def draw_spine(canvas, x, low, high):
-    canvas.box("met3", x - SPINE / 2, low - 0.5, x + SPINE / 2, high + 0.5)
-
-
+def draw_transistors(canvas, router):
+    """Bands stacked down from y = 0; returns the column's half width, bottom and group y ranges."""
+    top, half, bodies = 0.0, 0.0, []
+    for number, groups in enumerate(BANDS):
+        cell, box, pins = band_cell(canvas, groups, number)
+        flip = number >= FLIPPED
+        top, width, body, _ = place(canvas, cell, box, pins, top, flip, router, number % 2 == 0)
+        top -= BAND_GAP
+        half = max(half, width)
+        bodies.append(body)
+    return half, top, bodies
 # MIM ARRAY
 # Interleaved common centroid: a for C1, h for C2, c for the C1 trim unit at the centre,
 # in a ring of dummies. Each gap between unit rows holds one bus, of a and h in turn,
@@ -400,7 +531,18 @@ def draw_capacitors(canvas, x0, y0):
     corner = lambda r, c: (x0 + (c + 1) * PITCH_X, y0 + (r + 1) * PITCH_Y)
     sheet = (x0 - SHEET_MARGIN, y0 - SHEET_MARGIN,
              corner(rows, columns)[0] + UNIT + SHEET_MARGIN, corner(rows, columns)[1] + UNIT + SHEET_MARGIN)
-    canvas.box("met3", *sheet)
+
+    # bottom plates: one met3 strip per unit row, none under the buses, joined across each
+    # gap at the dummy column that its bus leaves free
+    for r in range(-1, rows + 1):
+        y = corner(r, 0)[1]
+        low = sheet[1] if r == -1 else y - 0.8
+        high = sheet[3] if r == rows else y + UNIT + 0.8
+        canvas.box("met3", sheet[0], low, sheet[2], high)
+    for gap, net in enumerate(GAP_NETS):
+        x = corner(0, columns if net == "a" else -1)[0]
+        y = corner(gap, 0)[1]
+        canvas.box("met3", x + 1.0, y - PITCH_Y + UNIT, x + UNIT - 1.0, y)
     left_spine = (sheet[0] - 4.0, sheet[0] - 2.0)
     right_spine = (sheet[2] + 2.0, sheet[2] + 4.0)
 
@@ -430,7 +572,7 @@ def draw_capacitors(canvas, x0, y0):
                 canvas.box("met4", x + 3.0, edge, x + UNIT - 3.0, edge + 1.4)
                 via_field(canvas, "via3", x + 3.3, edge + 0.4, x + UNIT - 3.3, edge + 1.0, 0.2, 0.8)
 
-    # vss shields between neighbouring units of a row, on the sheet
+    # vss shields between neighbouring units of a row, on the strips
     for r in range(rows):
         for c in range(-1, columns):
             x, y = corner(r, c)
@@ -448,41 +590,73 @@ def draw_capacitors(canvas, x0, y0):
     return left_spine, right_spine, top, sheet
 
 
+
+
+def stack(canvas, x, y, top):
+    """Vias from a met2 track at (x, y) up to met4 beside it, at x + 0.8."""
+    canvas.square("via2", x, y, 0.2)
+    canvas.box("met3", x - 0.3, y - 0.3, x + 1.1, y + 0.3)
+    canvas.square("via3", x + 0.8, y, 0.2)
+    if top:
+        canvas.square("met4", x + 0.8, y, 0.6)
+
+
 def build(path):
     canvas = Canvas("acc_core")
-    spine_x, reach, rows_top = draw_transistors(canvas)
+    router = Router(canvas)
+    half, bottom, bodies = draw_transistors(canvas, router)
+    supply_x = {"vss": snap(half + 1.5), "vdd": snap(half + 3.0)}
+    column = canvas.top.dbbox()
+    canvas.box("hvi", -supply_x["vdd"] - 1.0, bottom, supply_x["vdd"] + 1.0, column.top + 1.0)
 
-    # capacitor array above the rows, fed from the a and h spines
-    feed_a, feed_h = rows_top + 2.0, rows_top + 5.0
-    left_spine, right_spine, bus_top, sheet = draw_capacitors(canvas, 6.0, rows_top + 12.0)
-    canvas.box("met4", left_spine[0], feed_a - 0.8, left_spine[1], bus_top)
-    canvas.box("met4", right_spine[0], feed_h - 0.6, right_spine[1], bus_top - PITCH_Y)
+    # capacitor array left of the column, centred on the followers' h track
+    feed = max(y for net, y, *_ in router.tracks if net == "h")
+    rows, columns = len(PATTERN), len(PATTERN[0])
+    array_width = (columns + 1) * PITCH_X + UNIT + SHEET_MARGIN + 4.0
+    x0 = snap(-supply_x["vdd"] - 9.0 - array_width)
+    y0 = snap(feed - ((rows + 1) * PITCH_Y + UNIT) / 2)
+    left_spine, right_spine, bus_top, sheet = draw_capacitors(canvas, x0, y0)
 
-    # a: met4 spine down to met5, across to the a spine, down to met3
-    canvas.box("met5", left_spine[0], feed_a - 0.8, spine_x["a"] + 0.8, feed_a + 0.8)
-    via_field(canvas, "via4", left_spine[0] + 0.2, feed_a - 0.6, left_spine[1] - 0.2, feed_a + 0.6, 0.8, 1.6)
-    canvas.square("via4", spine_x["a"], feed_a, 0.8)
-    canvas.square("met4", spine_x["a"], feed_a, 1.2)
-    canvas.square("via3", spine_x["a"], feed_a, 0.2)
-    canvas.square("met3", spine_x["a"], feed_a, 0.4)
+    # switches under the array, from the a spine rightwards
+    jog = {"vss": snap(-supply_x["vdd"] - 5.0), "vdd": snap(-supply_x["vdd"] - 3.0)}
+    cell, box, pins = band_cell(canvas, [SWITCH_N, SWITCH_P], len(BANDS))
+    switch_bottom, _, switch_body, (upper, _) = place(
+        canvas, cell, box, pins, sheet[1] - 2.0, False, router, True, left=left_spine[0], supply=jog)
+    canvas.box("hvi", box[0] - 1.0 + left_spine[0] - box[0], switch_body[0] - 8.0,
+               left_spine[0] + box[2] - box[0] + 1.0, switch_body[1] + 8.0)
+    a_track, h_track = router.track("a", upper), router.track("h", upper)
+    a_x, h_x = (left_spine[0] + left_spine[1]) / 2 - 0.4, (right_spine[0] + right_spine[1]) / 2 - 0.4
+    a_track[2].append(a_x)
+    h_track[2].append(h_x)
+    stack(canvas, a_x, a_track[1], False)
+    stack(canvas, h_x, h_track[1], False)
+    canvas.box("met4", left_spine[0], a_track[1] - 0.3, left_spine[1], bus_top)
+    canvas.box("met4", right_spine[0], h_track[1] - 0.3, right_spine[1], bus_top - PITCH_Y)
 
-    # h: met4 across to the h spine
-    canvas.box("met4", right_spine[0], feed_h - 0.6, spine_x["h"] + 0.6, feed_h + 0.6)
-    via_field(canvas, "via3", spine_x["h"] - 0.1, feed_h - 0.3, spine_x["h"] + 0.1, feed_h + 0.3, 0.2, 0.4)
-    canvas.box("met3", spine_x["h"] - 0.3, feed_h - 0.6, spine_x["h"] + 0.3, feed_h + 0.6)
+    # h: met4 from the array's spine across to the followers' vertical
+    canvas.box("met4", right_spine[0], feed - 0.4, VERTICAL["h"] + 0.4, feed + 0.4)
+    canvas.square("via3", VERTICAL["h"], feed, 0.2)
+    canvas.square("met3", VERTICAL["h"], feed, 0.4)
 
-    # vss: met2 from the vss spine under the sheet
+    # supplies of the array and the switches: met3 jogs beside the column, joined to its
+    # supply verticals through a band's group body, where the column has no met2 tracks
+    body = min(bodies, key=lambda body: abs(body[0] - switch_body[1]))
+    joins = {"vss": body[0] + 1.0, "vdd": body[0] + 2.5}
     sheet_y = sheet[1] + 1.0
-    canvas.box("met2", sheet[2] - 3.0, sheet_y - 0.3, spine_x["vss"] + 0.3, sheet_y + 0.3)
-    via_field(canvas, "via2", sheet[2] - 2.8, sheet_y - 0.1, sheet[2] - 1.0, sheet_y + 0.1, 0.2, 0.4)
-    canvas.square("via2", spine_x["vss"], sheet_y, 0.2)
+    canvas.box("met3", sheet[2] - 1.0, sheet_y - 0.4, jog["vss"] + 0.2, sheet_y + 0.4)
+    for net, x in jog.items():
+        track_y = router.track(net, upper)[1]
+        ends = [track_y, joins[net]] + ([sheet_y] if net == "vss" else [])
+        canvas.box("met3", x - 0.2, min(ends) - 0.3, x + 0.2, max(ends) + 0.3)
+        canvas.box("met2", x - 0.3, joins[net] - TRACK / 2, -supply_x[net] + 0.3, joins[net] + TRACK / 2)
+        canvas.square("via2", x, joins[net], 0.2)
+        canvas.square("via2", -supply_x[net], joins[net], 0.2)
 
-    ends = {"a": feed_a, "h": feed_h, "vss": sheet_y}
-    for net, x in spine_x.items():
-        low, high = reach[net]
-        draw_spine(canvas, x, low, max(high, ends.get(net, high)))
-        if net in PORTS:
-            canvas.label("met3_label", net, x, low)
+    router.draw(supply_x)
+    for net, x in supply_x.items():
+        for sign in (-1, 1):
+            canvas.box("met3", sign * x - SPINE / 2, bottom, sign * x + SPINE / 2, column.top)
+        canvas.label("met3_label", net, x, (bottom + column.top) / 2)
 
     canvas.top.flatten(True)
     extent = canvas.top.dbbox()

@@ -49,15 +49,4 @@ xmpkh dph pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 p
 xmpkf dpf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ matched to xmpkh
 xmnkh dnh nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.68 l=4.5 ad=0.7772 as=0.7772 pd=5.94 ps=5.94 $ 1 uA, a fifth of xmnsh
 xmnkf dnf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.68 l=4.5 ad=0.7772 as=0.7772 pd=5.94 ps=5.94 $ matched to xmnkh
-
-* SOURCE CLAMPS
-* A follower that cuts off near a rail used to leave its source current device in deep
-* triode, and its channel charge then kicked the shared bias line by about 20 mV at every
-* such sample. The bias line takes about a microsecond to recover, which moved the live
-* follower's source under the floating h. Each clamp takes the source current as the follower
-* cuts off, so the current device stays near saturation and the bias line stays still.
-xmpch vss pb sph sph sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a small Vsg, in xmpfh's well, holds sph near vdd - 0.4 V
-xmpcf vss pb spf spf sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xmpch
-xmnch vdd nb snh vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a small Vgs, holds snh near 0.2 V
-xmncf vdd nb snf vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmnch
 .ends buf_input

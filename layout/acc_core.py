@@ -40,8 +40,6 @@ SIZE = {
     "xmndh": (10, 2), "xmndf": (10, 2), "xmngp": (5, 2),
     "xmpkh": (6.75, 9), "xmpkf": (6.75, 9),
     "xmnkh": (2.68, 4.5), "xmnkf": (2.68, 4.5),
-    "xmpch": (20, 1), "xmpcf": (20, 1),
-    "xmnch": (10, 1), "xmncf": (10, 1),
     "xsw1n": (40, 0.5), "xsw1p": (80, 0.5),
     "xsw2n": (8, 0.5), "xsw2p": (6, 0.5),
     "xsw3n": (1, 0.5), "xsw3p": (1, 0.5),
@@ -110,24 +108,20 @@ P_KEEP = Group("p_keep", "p", "vdd", islands=[
     Island("xmpkh", 2, "dph vdd", "pb"),
     dummy("xmpkh", 2, "vdd"),
 ])
-# Each follower island sits in its own n-well on its source, with a clamp island beside it.
-# An n-well loads its net with 0.12 fF/um2, so the wells hold no dummies.
+# Each follower island sits in its own n-well on its source. An n-well loads its net with
+# 0.12 fF/um2, so the wells hold no dummies.
 P_FOLLOWERS = Group("p_followers", "p", wells=[
-    ("sph", [Island("xmpch", 2, "vss sph", "pb"), Island("xmpfh", 6, "sph dph sph dph", "h h h")]),
-    ("spf", [Island("xmpcf", 2, "vss spf", "pb"), Island("xmpff", 6, "spf dpf spf dpf", "fb fb fb")]),
-    ("spf", [Island("xmpff", 6, "dpf spf dpf spf", "fb fb fb"), Island("xmpcf", 2, "spf vss", "pb")]),
-    ("sph", [Island("xmpfh", 6, "dph sph dph sph", "h h h"), Island("xmpch", 2, "sph vss", "pb")]),
+    ("sph", [Island("xmpfh", 6, "sph dph sph dph", "h h h")]),
+    ("spf", [Island("xmpff", 6, "spf dpf spf dpf", "fb fb fb")]),
+    ("spf", [Island("xmpff", 6, "dpf spf dpf spf", "fb fb fb")]),
+    ("sph", [Island("xmpfh", 6, "dph sph dph sph", "h h h")]),
 ])
 N_FOLLOWERS = Group("n_followers", "n", islands=[
     dummy("xmnfh", 4, "vss"),
-    Island("xmnch", 2, "vdd snh", "nb"),
-    Island("xmncf", 2, "vdd snf", "nb"),
     Island("xmnfh", 4, "snh dnh snh", "h h"),
     Island("xmnff", 4, "snf dnf snf", "fb fb"),
     Island("xmnff", 4, "snf dnf snf", "fb fb"),
     Island("xmnfh", 4, "snh dnh snh", "h h"),
-    Island("xmncf", 2, "snf vdd", "nb"),
-    Island("xmnch", 2, "snh vdd", "nb"),
     dummy("xmnfh", 4, "vss"),
 ])
 P_DIODES = Group("p_diodes", "p", "vdd", islands=[

@@ -20,7 +20,7 @@ FB_SIDE = ["fb", "spf", "snf", "dpf", "dnf"]
 TWIN = dict(zip(H_SIDE, FB_SIDE)) | dict(zip(FB_SIDE, H_SIDE))
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
-CIN_SIDE = 3.3
+CIN_SIDE = 2.0
 
 
 # DEVICE SIZES
@@ -153,6 +153,7 @@ N_SINKS = Group("n_sinks", "n", islands=[
     Island("xmnt", 2, "vss tn vss", "nb nb"),
     Island("xmnb", 1, "vss snh", "phi4"),
 ])
+# SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine
 SWITCH_N = Group("switch_n", "n", islands=[
     Island("xsw1n", 4, "vin a vin a vin", "phi1 phi1 phi1 phi1"),
     Island("xsw3n", 1, "a out", "phi3"),
@@ -371,6 +372,13 @@ def channel_tracks(nets, edge, direction, h_first):
     return tracks, offset + TRACK / 2 + CHANNEL_MARGIN
 
 
+def shielded(nets):
+    """A channel that holds both sides and no supply gets a vss track between the sides."""
+    if nets & set(H_SIDE) and nets & set(FB_SIDE) and not nets & set(SUPPLIES):
+        return nets | {"vss"}
+    return nets
+
+
 class Router:
     """Met1 lines up or down to met2 tracks in the channels, met3 verticals between channels."""
 
@@ -379,6 +387,7 @@ class Router:
         self.tracks = []      # [net, y, [x of pins and joints], channel, supply span]
         self.channels = 0
         self.joints = {}      # net -> [y] where the vertical must reach beyond its tracks
+        self.free = set()     # channels whose tracks join no vertical
 
     def add_channel(self, pins, tracks, supply=None):
         self.channels += 1
@@ -398,8 +407,8 @@ class Router:
     def draw(self, supply_x):
         canvas = self.canvas
         reach = {}
-        for net, y, xs, _, _ in self.tracks:
-            if net in VERTICAL:
+        for net, y, xs, channel, _ in self.tracks:
+            if net in VERTICAL and channel not in self.free:
                 xs.append(VERTICAL[net])
                 low, high = reach.get(net, (y, y))
                 reach[net] = (min(low, y), max(high, y))
@@ -416,11 +425,13 @@ class Router:
                 joins = [supply[net]]
             else:
                 left, right = extent[(net, channel)]
+                # h and fb keep their own spans. A symmetric span would run each track
+                # under the other's gate lines, and fb moves with the output under the held h.
                 twin = extent.get((TWIN.get(net), channel))
-                if twin:
+                if twin and net not in ("h", "fb"):
                     half = max(abs(left), abs(right), abs(twin[0]), abs(twin[1]))
                     left, right = -half, half
-                if net in VERTICAL:
+                if net in VERTICAL and channel not in self.free:
                     joins = [VERTICAL[net]]
             canvas.box("met2", left - 0.3, y - TRACK / 2, right + 0.3, y + TRACK / 2)
             for x in joins:
@@ -467,8 +478,9 @@ def place(canvas, cell, box, pins, top, flip, router, h_first, left=None, supply
     band_low, band_high = (-box[3], -box[1]) if flip else (box[1], box[3])
     up = [pin for pin in moved if pin[3] > 0]
     down = [pin for pin in moved if pin[3] < 0]
-    above, above_height = channel_tracks({pin[0] for pin in up}, 0.0, 1, h_first)
-    below, below_height = channel_tracks({pin[0] for pin in down}, 0.0, -1, h_first)
+    upper_first, lower_first = h_first
+    above, above_height = channel_tracks(shielded({pin[0] for pin in up}), 0.0, 1, upper_first)
+    below, below_height = channel_tracks(shielded({pin[0] for pin in down}), 0.0, -1, lower_first)
     shift = snap(top - above_height - band_high)
     transform = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(-snap(centre), shift))
     canvas.top.insert(db.DCellInstArray(cell.cell_index(), transform))
@@ -485,7 +497,11 @@ def draw_transistors(canvas, router):
     for number, groups in enumerate(BANDS):
         cell, box, pins = band_cell(canvas, groups, number)
         flip = number >= FLIPPED
-        top, width, body, _ = place(canvas, cell, box, pins, top, flip, router, number % 2 == 0)
+        # The channels on either side of a band gap put the same side outermost, so that no
+        # h-side track faces an fb-side track across the gap. fb follows the output through
+        # the whole step after the sample, and any coupling from it lands on the floating h.
+        sides = (number % 2 == 1, number % 2 == 0)
+        top, width, body, _ = place(canvas, cell, box, pins, top, flip, router, sides)
         top -= BAND_GAP
         half = max(half, width)
         bodies.append(body)
@@ -611,13 +627,16 @@ def build(path):
     y0 = snap(feed - ((rows + 1) * PITCH_Y + UNIT) / 2)
     left_spine, right_spine, bus_top, sheet = draw_capacitors(canvas, x0, y0)
 
-    # switches under the array, from the a spine rightwards
+    # switches under the array, ending under the h spine
+    # h reaches SW2 through the spine alone. Its switch track joins no vertical, because a
+    # vertical from there would run over the N followers of the fb side.
     jog = {"vss": snap(-supply_x["vdd"] - 5.0), "vdd": snap(-supply_x["vdd"] - 3.0)}
-    cell, box, pins = band_cell(canvas, [SWITCH_N, SWITCH_P], len(BANDS))
-    switch_bottom, _, switch_body, (upper, _) = place(
-        canvas, cell, box, pins, sheet[1] - 2.0, False, router, True, left=left_spine[0], supply=jog)
-    canvas.box("hvi", box[0] - 1.0 + left_spine[0] - box[0], switch_body[0] - 8.0,
-               left_spine[0] + box[2] - box[0] + 1.0, switch_body[1] + 8.0)
+    cell, box, pins = band_cell(canvas, [SWITCH_P, SWITCH_N], len(BANDS))
+    left = snap(right_spine[1] - (box[2] - box[0]))
+    switch_bottom, _, switch_body, (upper, lower) = place(
+        canvas, cell, box, pins, sheet[1] - 2.0, False, router, (True, True), left=left, supply=jog)
+    router.free.update((upper, lower))
+    canvas.box("hvi", left - 1.0, switch_body[0] - 8.0, left + box[2] - box[0] + 1.0, switch_body[1] + 8.0)
     a_track, h_track = router.track("a", upper), router.track("h", upper)
     a_x, h_x = (left_spine[0] + left_spine[1]) / 2 - 0.4, (right_spine[0] + right_spine[1]) / 2 - 0.4
     a_track[2].append(a_x)

@@ -7,3 +7,5 @@
 **Cause.** Each row's met2 tracks were in alphabetical order at 0.6 um pitch and ran up to 200 um to their met3 spines, so neighbours in the alphabet (a and dnf, fb and h, snf, snh, spf and sph) ran side by side over the whole row. The met3 spines were in the same order. The h-side and fb-side nets of the buffer were therefore coupled to each other and unequally to the tails. In the MIM array, the buses of a and h also shared each gap between unit rows.
 
 **Fix.** Every track of every row lies between vss tracks, and every spine between vss spines. The switch groups, which hold most of a's terminals, sit at the right end of their rows next to the spines. In the MIM array each gap holds one bus, of a and h in turn, and a vss met4 strip tied to the bottom-plate sheet lies between neighbouring units. Afterwards no two signal nets couple by more than 17 fF (a to phi1b, through SW1's own PMOS), and sph to spf is 4 fF. A track pitch of 0.9 um in place of 0.6 um took only 24 fF off sph and added 8000 um2 of area, so the pitch stays at 0.6 um.
+
+The floorplan has since changed to mirrored bands with tracks that span only their pins, and the vss neighbours on every track were dropped (see the acc_core layout note).

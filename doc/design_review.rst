@@ -44,8 +44,9 @@ Review of the plan
      - high
      - Class-AB quiescent current near 45 uA, crossover at least 1.1 MHz at the range ends,
        input gm within a factor of 1.5 over the range, step 4 lengthened to 2.5 us.
-     - stability bench at 0.5, 2.375 and 4.25 V and all five corners, column and 1 pF loads
-       (rows ``phase_margin_column``, ``phase_margin_1pf``); settle and channel benches
+     - stability bench at twelve levels from 0.5 to 4.25 V (three at first, see R10) and all
+       five corners, column and 1 pF loads (rows ``phase_margin_column``,
+       ``phase_margin_1pf``); settle and channel benches
    * - R4
      - The held-error shares did not add up. At 75 dB the gain term alone was 1.13 mV at 4.25 V,
        and the sum reached 4.3 mV before SW3 and skew had a share.
@@ -100,6 +101,72 @@ Second reading of the plan
        is a share of its own in the residue ledger.
      - channel bench (4.25 V after 0.5 V, all corners); ``make residues``, share "hold-node
        drift from SW2 off to the copy's end"
+
+Review of the landed channel
+----------------------------
+
+A reviewer with no part in the design read the landed netlists and benches and worked each case
+by hand, and the first was also simulated. Each row was fixed at its cause, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+R8_ROW
+   * - R9
+     - The fold top sources (xmpta, xmptb, 47.25/9 um) and the fold mirror run 7 uA against
+       about 1.5 uA in each pair device. Their current mismatch, referred through the pairs' gm
+       of about 20 uS, carried 46 % of the buffer's offset variance. The channel read 4.32 mV
+       over 30 samples against 4 mV.
+     - high
+     - Fold top sources at 105/20 um, the same W/L and current at the models' longest L, so
+       their share falls from 1.33 to 0.59 mV. pb's reference branch carries 5 uA so that pb
+       still settles from power-up with the larger gates. The mirror stays at 10/15 um, since
+       its gate pole would cost about 5 deg. The buffer alone reads 1.94 mV and the channel
+       3.52 mV. The input groups in buf_input now carry 68 % of the variance.
+     - offset bench, 30 fixed seeds at tt (row ``offset_sigma``); ``make offset-shares``
+       before and after (``doc/offset_shares.md``)
+   * - R10
+     - buf_output, bias_mirror and the phase lines had no estimated wire loads. The stability
+       bench ran three levels and printed nothing for a level without a 0 dB crossing. Between
+       its levels the column margin was 56.8 deg at ff_hot and 3.85 V (56.2 deg with wire
+       loads), below the 58 deg that the drawn core needs to keep 55.
+     - medium
+     - Labelled wire-load estimates on in1, in2, ip1, ip2, gp, gn, gb and out, on every bias
+       line, and on phi1 to phi4 and their complements. Twelve levels that include both
+       follower cut-offs. A level without a crossing exits ngspice with an error, which voids
+       the run. Miller capacitors from 0.80 to 0.93 pF, and the SW3 ramp capacitors to 83 fF so
+       that phi3's wire load keeps the ramp inside 0.5 to 1.0 us.
+     - stability bench at all five corners (rows ``phase_margin_column``,
+       ``phase_margin_1pf``): worst 59.4 deg (column, ff_hot, 3.85 V) and 69.8 deg (1 pF,
+       ff_cold); a broken copy of the deck with a 6.5 V level was voided
+   * - R11
+     - The asynchronous reset set s2 and cleared s3 in the same instant. SW3's slow edge kept
+       it on for about 0.8 us after SW2 had closed, so h, a and out were joined and h moved
+       toward out + Vos. The Icarus test expected both edges together.
+     - medium
+     - Reset opens every switch at once and enters step 5's drain count, so SW2 closes 52
+       clock periods after release. The benches release reset at 205 ns and put the first e0
+       at 1.33 us.
+     - Icarus test (``make test-rtl``): every switch open under reset, SW2 closing at the end
+       of the drain count after release, and a watcher on every closing of SW2 that s3 fell at
+       least 50 periods before. Reset bench (rows ``reset_overlap``, ``reset_next_line``), a
+       200 ns reset 1.4 us into step 4: overlap 1349 ns at ss_hot with the old reset, 0 ns at
+       all five corners now, next line within 0.55 mV
+   * - R12
+     - The droop window opened 2.2 us after step 6, so its figure mixed settling with leakage,
+       and only 0.5 V held with the video at 4.25 V was run.
+     - low
+     - The window opens 10 us after step 6 and lasts 50 us. A second bench holds 4.25 V with
+       the video at 0.5 V.
+     - droop and droop_high benches at ss_hot and ff_hot (rows ``hold_droop``,
+       ``hold_droop_high``)
 
 Review of the power bench's window
 ----------------------------------
@@ -194,8 +261,8 @@ Buffer offset shares, R5
   2.39 mV against the 2.0 mV budget. The fold top sources (xmpta, xmptb) carry 33 % of the
   variance, the P pair 16 %, the h/fb P followers 13 %, the fold bottom mirror 13 %, the N pair
   12 % and the h/fb N followers 9 %. The method, the full table and its checks are in
-  ``doc/offset_shares.md``. The channel's ``offset_sigma`` row stays unmet and on the pending
-  list until the buffer is resized.
+  ``doc/offset_shares.md``. These are the figures before R9's resizing, which brought the buffer
+  to 1.94 mV.
 
 CPU time, R6
   The CI run recorded in the README took 24.2 min of wall time on 8 cores and 90.5 CPU minutes.

@@ -35,8 +35,18 @@ xmpb sph phi4b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.14
 * The h-side diodes only match the followers' drain voltages.
 xmpdh dnh dnh vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches drain of xmnfh to xmnff
 xmpdf dnf dnf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses the N follower current
-xmpgn tn dnf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ takes 3 uA of the N tail while the N followers live
+xmpgn tn dnf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the diode, takes 3 uA of the N tail while the N followers live
 xmndh dph dph vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches drain of xmpfh to xmpff
 xmndf dpf dpf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ senses the P follower current
-xmngp tp dpf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes 3 uA of the P tail while the P followers live
+xmngp tp dpf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the diode, takes 3 uA of the P tail while the P followers live
+
+* DIODE KEEP-ALIVE
+* A follower cut off near a rail leaves its drain diode with a decaying current, and the
+* drain then drifts by tenths of a volt over the copy and couples through Cgd onto the
+* floating h. A steady 1 uA holds each diode near its live voltage. The fb side gets the same,
+* so that the drains stay matched, and the mirrors above are halved for the extra 1 uA.
+xmpkh dph pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ 1 uA, a fifth of xmpsh
+xmpkf dpf pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ matched to xmpkh
+xmnkh dnh nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.68 l=4.5 ad=0.7772 as=0.7772 pd=5.94 ps=5.94 $ 1 uA, a fifth of xmnsh
+xmnkf dnf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.68 l=4.5 ad=0.7772 as=0.7772 pd=5.94 ps=5.94 $ matched to xmnkh
 .ends buf_input

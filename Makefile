@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test test-python ci signoff pending channel-typical residues clean
+.PHONY: all test test-python ci signoff pending channel-typical residues history-probe clean
 
 all: rtl sequencer-cells
 
@@ -21,6 +21,13 @@ RESIDUE_CORNER ?= ss_hot
 residues: all
 	$(SIGNOFF) sim signoff/jacaranda.toml channel --corner $(RESIDUE_CORNER)
 	$(PYTHON) tools/residues.py $(BUILD)/signoff/jacaranda.sim.channel/spec/channel/$(RESIDUE_CORNER)/channel.dat
+
+# HELD LEVEL AGAINST THE PREVIOUS LINE
+# The uniform-field bench with the input followers' nodes saved, and what moved under the floating h.
+HISTORY_CORNER ?= ss_hot
+history-probe: all
+	$(SIGNOFF) sim study/study.toml uniform_probe --corner $(HISTORY_CORNER)
+	$(PYTHON) tools/follower_probe.py $(BUILD)/signoff/study.sim.uniform_probe/spec/uniform_probe/$(HISTORY_CORNER)/uniform_probe.dat
 
 # TESTS
 test: test-rtl test-python

@@ -103,22 +103,22 @@ The boost added a residue that the plan did not have: the hold node drifts while
 followers finish settling after SW2 opens, and step 4 copies the drift onto C1. With the planned
 shares at their budgets, a drift budget of 2.2 mV would take the sum to 5.74 mV, so the table no
 longer closes on budgets alone. The row's margin rests on the measured shares. The residue ledger
-(`make residues`, channel bench on the schematic, run at all five corners) gives these worst
-shares:
+(`tools/residues.py` on the channel bench's waveforms at each of the five corners, with the drain
+keep-alive) gives these worst shares:
 
 | Share | Worst measured | Level and corner | Budget |
 |---|---|---|---|
-| Hold-node drift, SW2 off to the copy's end | -2.14 mV | 4.25 V, ss_hot | not planned |
-| Tracking in the sample | -0.82 mV | 4.25 V, ss_hot | 0.30 mV |
-| Compensation residue (alpha, C1 against C2', skew) | +0.48 mV | 0.5 V, ff_hot | 1.40 mV |
-| Buffer offset and gain at the output | +0.30 mV | 4.25 V, ff_hot | 1.39 mV |
+| Hold-node drift, SW2 off to the copy's end | -1.01 mV | 0.5 V, tt | not planned |
+| Tracking in the sample | +0.78 mV | 4.25 V, tt | 0.30 mV |
+| Compensation residue (alpha, C1 against C2', skew) | +0.50 mV | 0.5 V, ff_hot | 1.40 mV |
+| Buffer offset and gain at the output | +0.31 mV | 4.25 V, ff_hot | 1.39 mV |
 | SW3's charge | -0.17 mV | 2.375 V, ff_hot | 0.30 mV |
-| Held error | -3.20 mV | 4.25 V, ss_hot | 5 mV row |
+| Held error | -1.45 mV | 4.25 V, ss_hot | 5 mV row |
 
 Two shares exceed their budgets: tracking, and SW2's pedestal before compensation, which reaches
 -12.37 mV at 0.5 V at ff_hot against 12 mV (its residue is inside the compensation share above).
-The drift must come down before the core is drawn, because extraction adds capacitance on h and
-on the follower sources, which slows the settling that causes it.
+The drift must come down further before the core is drawn, because extraction adds capacitance on
+h and on the follower sources, which slows the settling that causes it.
 
 ## Change from the reviewed plan: the follower boost
 
@@ -135,6 +135,21 @@ are not boosted. The boost draws about 100 uA in each follower for 20 ns a line,
 5 V on a 6 us line, and the boost devices are off during the copy, so they add nothing to the
 offset. The remaining shift is a residue of its own in the held-error table.
 
+## Change from the reviewed plan: drain keep-alive
+
+A follower that is cut off near a rail (the P followers near 4.25 V, the N followers near 0.5 V)
+used to leave its drain diode with a decaying current. After a line at the far level the drain
+then fell by about 0.3 V while h floated, and through the follower's Cgd that moved h by -2.1 mV
+at 4.25 V at ss_hot. The held level therefore depended on the line before. Each of the four drain
+diodes now carries a steady 1 uA (xmpkh, xmpkf, xmnkh, xmnkf), on the fb side as well, so that the
+drains stay matched, and the gm-control mirrors are halved so that a live fb-side follower still
+takes 3 uA of the other pair's tail. The uniform-field bench (`benches/uniform.sp`, rows
+`uniform_error` and `uniform_history`) holds each level after itself and after the far level. The
+residue ledger at ss_hot (`make residues`) gave a hold-node drift of -2.14 mV at 4.25 V before
+and gives -0.58 mV at 4.25 V and -0.91 mV at 0.5 V now. Two terms that depend on the previous line remain, SW2's tracking at 4.25 V and
+the bias-line kick of a follower source leaving triode; they are described in the failure note on
+the held level set by the previous line.
+
 ## Blocks and ports
 
 Each leaf is one SPICE file in `cells/`. `phase_gen.sp` and `channel.sp` only connect leaves,
@@ -144,7 +159,7 @@ and the matched input devices of the buffer.
 | Block | Contents | Ports |
 |---|---|---|
 | sample_net | SW1, SW2, SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
-| buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
+| buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost, drain keep-alive | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
 | acc_core | sample_net and buf_input | vin h fb out phi1..phi4b in1 in2 ip1 ip2 nb pb vdd vss |
 | buf_output | summing loads, unity inverting stage, class-AB output, Miller capacitors | in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss |
 | bias_mirror | diode from ibias, mirrors to every bias line | ibias nb pb ncas pcas islow vdd vss |

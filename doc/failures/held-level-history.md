@@ -93,3 +93,19 @@ the pending list. About 2.3 mV of it is the tracking of SW2 at 4.25 V and most o
 pb kick. Two clamps that would keep the source devices out of triode were tried and made things
 worse (the attempt records for `uniform_history`, numbers 2 and 3). The tracking term needs a
 faster SW2 at 4.25 V, which is a change to the sampling network and its pedestal rows.
+
+A study with SW2's PMOS at 12 um in place of 6 um, on top of the keep-alive (`signoff sim
+study/study.toml uniform_probe --corner C -D sample_net=study/sample_net_sw2p12.sp`), met the
+history row at all five corners:
+
+| Corner | History, 0.5 / 4.25 / 2.375 V | Worst error |
+|---|---|---|
+| tt | +0.82 / +0.34 / +0.87 mV | -0.99 mV |
+| ss_cold | +0.68 / +0.26 / +0.55 mV | -0.85 mV |
+| ss_hot | +0.51 / +0.55 / +0.65 mV | -1.28 mV |
+| ff_cold | +0.92 / +0.26 / +0.94 mV | -0.66 mV |
+| ff_hot | +0.55 / -0.11 / +0.91 mV | -0.80 mV |
+
+It is not taken into the cell. A wider SW2 changes the pedestal, the phi2b load and skew, the
+compensation residue, droop and the SW2 fault's patch, and those rows have not been run with it.
+The margin at 0.5 and 2.375 V stays thin (0.94 mV at ff_cold) until the pb kick is removed.

@@ -12,9 +12,10 @@ held at -3.20 mV after 0.5 V and at +1.54 mV after 4.25 V, a history of 4.74 mV 
 row `uniform_history`. The row was also missed at tt (1.68 mV) and ss_cold (1.76 mV), in each case
 at 4.25 V.
 
-**Run for the cause:** `make history-probe` (`study/study.toml`, bench `uniform_probe`, ss_hot),
-which is the same deck with the followers' nodes and the bias lines saved, and
-`tools/follower_probe.py` on its waveforms. The window is from SW2 fully off to the copy's end.
+**Run for the cause:** `signoff sim study/study.toml uniform_probe --corner ss_hot` on the cells
+before the fix, the same deck with the followers' nodes and the bias lines saved, then
+`tools/follower_probe.py` on its waveforms (the two together are `make history-probe`). The window
+is from SW2 fully off to the copy's end.
 
 | Line | h drift | dph | dnh | P follower Vsg | pb, largest move |
 |---|---|---|---|---|---|
@@ -29,13 +30,15 @@ which is the same deck with the followers' nodes and the bias lines saved, and
 
 - A follower cut off near a rail (the P follower on h at 4.25 V, the N follower at 0.5 V) leaves
   its drain diode (xmndh, xmpdh) with a decaying current. After a 0.5 V line, dph fell by 0.33 V
-  over the window, and h followed at 6.6 mV/V (about 14 fF of Cgd against C2'), -2.1 mV in all.
+  over the window, and h followed at 6.6 mV/V (about 15 fF of Cgd against C2'), -2.1 mV in all.
   After a 4.25 V line the diode had already run down, so dph moved 15 mV. The N side does the
   same at 0.5 V (dnh +95 mV).
-- The boost ends 10 ns before SW2 opens. The h-side P follower's source is still 1.6 mV from its
-  final value 2 ns after SW2 opens, which moves h by about -0.2 mV, but it does so equally after
-  either level, so it is not a history term. The boost's end also kicks h (+8.7 mV at 4.25 V,
-  -12 mV at 0.5 V), which SW1 and SW2 drive out before SW2 opens, again in both lines.
+- The boost ends 10 ns before SW2 opens. In the 0.5 V line after 0.5 V the h-side P follower's
+  source is still 2 mV above its final value 2 ns after SW2 opens, and h moves by -0.34 mV in the
+  next 20 ns (+0.24 mV at 4.25 V after 4.25 V, from the N follower). This is confirmed, but it is
+  much the same after either level, so it is a small error and not a history term. The boost's
+  end also kicks h (-12.4 mV at 0.5 V, +8.7 mV at 4.25 V), which SW1 and SW2 drive out before SW2
+  opens, again in both lines.
 - The 5 uA source of a follower that cuts off is driven into deep triode, and one that comes back
   on leaves it. The channel charge of xmpsh (300 um2) kicks pb by 20 to 27 mV, and pb recovers
   over about a microsecond through its 2 uA diode. The live follower's current follows pb, so

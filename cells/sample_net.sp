@@ -6,7 +6,7 @@ xsw1p vin phi1b a vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd
 
 * SW2, C1 to the hold node
 xsw2n a phi2 h vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries mid-scale conductance, pedestal under 12 mV at 0.5 V
-xsw2p a phi2b h vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pedestal under 12 mV at 4.25 V
+xsw2p a phi2b h vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tracks 4.25 V within the 28 ns; pedestal still under 12 mV
 
 * SW3, C1 to the buffer output
 xsw3n a phi3 out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimal, its charge is not compensated

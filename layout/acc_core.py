@@ -41,7 +41,7 @@ SIZE = {
     "xmpkh": (6.75, 9), "xmpkf": (6.75, 9),
     "xmnkh": (2.68, 4.5), "xmnkf": (2.68, 4.5),
     "xsw1n": (40, 0.5), "xsw1p": (80, 0.5),
-    "xsw2n": (8, 0.5), "xsw2p": (6, 0.5),
+    "xsw2n": (8, 0.5), "xsw2p": (12, 0.5),
     "xsw3n": (1, 0.5), "xsw3p": (1, 0.5),
 }
 
@@ -162,7 +162,7 @@ SWITCH_N = Group("switch_n", "n", islands=[
 SWITCH_P = Group("switch_p", "p", "vdd", islands=[
     Island("xsw1p", 8, "vin a vin a vin a vin a vin", "phi1b " * 8),
     Island("xsw3p", 1, "a out", "phi3b"),
-    Island("xsw2p", 1, "a h", "phi2b"),
+    Island("xsw2p", 2, "a h a", "phi2b phi2b"),
 ])
 
 # FLOORPLAN

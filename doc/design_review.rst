@@ -118,7 +118,20 @@ eased.
      - Severity
      - Fix
      - Covered by
-R8_ROW
+   * - R8
+     - On a uniform field the held level depended on the previous line. At ss_hot, 4.25 V was
+       held at -3.20 mV after 0.5 V and at +1.54 mV after 4.25 V. A follower cut off near a
+       rail leaves its drain diode with a decaying current, so the drain fell 0.33 V while h
+       floated and coupled -2.1 mV onto h through Cgd. At 4.25 V only SW2's 6 um PMOS
+       conducted, and h settled onto C1 with about 4.7 ns against the 2.9 ns budget, which left
+       2.3 mV between the two histories. The boost's end cost about 0.3 mV, much the same after
+       either level.
+     - medium
+     - A 1 uA keep-alive in each of the four follower drain diodes, on the h and fb sides, with
+       the gm-control mirrors halved. SW2's PMOS at 12 um. Source clamps on the followers were
+       tried and dropped (``doc/attempts``).
+     - uniform-field bench at all five corners (project rows ``uniform_error``,
+       ``uniform_history``); ``make history-probe``; channel bench
    * - R9
      - The fold top sources (xmpta, xmptb, 47.25/9 um) and the fold mirror run 7 uA against
        about 1.5 uA in each pair device. Their current mismatch, referred through the pairs' gm

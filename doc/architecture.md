@@ -157,9 +157,17 @@ drains stay matched, and the gm-control mirrors are halved so that a live fb-sid
 takes 3 uA of the other pair's tail. The uniform-field bench (`benches/uniform.sp`, rows
 `uniform_error` and `uniform_history`) holds each level after itself and after the far level. The
 residue ledger at ss_hot (`make residues`) gave a hold-node drift of -2.14 mV at 4.25 V before
-and gives -0.58 mV at 4.25 V and -0.91 mV at 0.5 V now. Two terms that depend on the previous line remain, SW2's tracking at 4.25 V and
-the bias-line kick of a follower source leaving triode; they are described in the failure note on
-the held level set by the previous line.
+and gives -0.58 mV at 4.25 V and -0.91 mV at 0.5 V now. Two terms that depend on the previous
+line remained, SW2's tracking at 4.25 V and the bias-line kick of a follower source leaving
+triode, and they are described in the failure note on the held level set by the previous line.
+
+At 4.25 V only SW2's PMOS conducts, and with 6 um it settled h onto C1 with a time constant of
+about 4.7 ns against the 2.9 ns budget, so h after 0.5 V and after 4.25 V stood 2.3 mV apart when
+SW2 opened. SW2's PMOS is therefore 12 um. Its charge at 4.25 V doubles to about 20 fC, a
+pedestal near 5 mV before compensation, still inside the 12 mV budget, and the compensation
+takes it like the NMOS charge at 0.5 V. With both changes the uniform-field bench met its history
+row at all five corners on the schematic (worst 0.94 mV at ff_cold,
+`signoff sim study/study.toml uniform_probe -D sample_net=study/sample_net_sw2p12.sp`).
 
 ## Blocks and ports
 

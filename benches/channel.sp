@@ -5,9 +5,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-* e0 of line k lies at 1.33 us + k * 6 us on a rising clock edge. Line 0 only primes the
+* e0 of line k lies at 1.49 us + k * 6 us on a rising clock edge. Line 0 only primes the
 * held level at 0.5 V; lines 1 to 3 are measured.
-.param tl=6u te=1.33u tr=2n
+.param tl=6u te=1.49u tr=2n
 .param e0a={te} e0b={te+tl} e0c={te+2*tl} e0d={te+3*tl}
 .csparam e0b={e0b} e0c={e0c} e0d={e0d}
 

@@ -1,7 +1,7 @@
 * LINE TIMING
 * One slot and one blank only; the clock stops once the switch sequence has ended. Step 6
 * falls near te + 3.66 us, and the 50 us window opens 10 us later, once the column has settled.
-.param tl=200u te=1.33u tr=2n tstop={te+4.49u}
+.param tl=200u te=1.49u tr=2n tstop={te+4.49u}
 .param topen={te+13.7u} tclose={te+63.7u}
 .csparam topen={topen} tclose={tclose}
 

@@ -6,7 +6,7 @@
 
 * LINE TIMING
 * Line 0 primes the held level at 4.25 V; lines 1 to 9 are measured.
-.param tl=6u te=1.33u tr=2n
+.param tl=6u te=1.49u tr=2n
 .param e0={te+0*tl} e1={te+1*tl} e2={te+2*tl} e3={te+3*tl} e4={te+4*tl} e5={te+5*tl} e6={te+6*tl} e7={te+7*tl} e8={te+8*tl} e9={te+9*tl}
 .csparam e1={e1} e2={e2} e3={e3} e4={e4} e5={e5} e6={e6} e7={e7} e8={e8} e9={e9}
 

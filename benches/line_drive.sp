@@ -6,8 +6,8 @@ ribias ibias_src 0 10meg
 rbias ibias_src ibias 1k
 
 * RESET
-* Release leaves the sequencer in its drain count for 52 clock periods, so SW2 closes near
-* 1.24 us and the first slot must come after that.
+* Release leaves the sequencer in its drain count for 62 clock periods, so SW2 closes near
+* 1.44 us and the first slot must come after that.
 vrst rst_src 0 pwl(0 0 205n 0 205.2n {vddl})
 rrst rst_src rst_n 50
 

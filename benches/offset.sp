@@ -5,7 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-.param tl=6u te=1.33u tr=2n
+.param tl=6u te=1.49u tr=2n
 .csparam te={te}
 
 .include line_drive.sp

@@ -9,7 +9,7 @@
 * 6 and the column's settling. The rest of the line is hold with the clock running, whose power
 * repeats every clock period, so it is taken from the window's last 0.4 us. Before e0 the channel
 * still settles from power-up, so that time is not used.
-.param tl=20u te=1.33u tr=2n tw=4.5u
+.param tl=20u te=1.49u tr=2n tw=4.7u
 .csparam supply={vdd} logic_supply={vddl}
 .csparam tl={tl} te={te} tw={tw}
 

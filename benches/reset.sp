@@ -5,9 +5,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-* e0 of line k lies at 1.33 us + k * 6 us. Line 0 primes the held level at 4.25 V, line 1
+* e0 of line k lies at 1.49 us + k * 6 us. Line 0 primes the held level at 4.25 V, line 1
 * samples 0.5 V and is reset 1.2 us into its step 4, and line 2 samples 2.375 V.
-.param tl=6u te=1.33u tr=2n
+.param tl=6u te=1.49u tr=2n
 .param e0a={te} e0b={te+tl} e0c={te+2*tl}
 .param treset={e0b+1.4u} treset_end={e0b+1.6u}
 .csparam e0b={e0b} e0c={e0c} vdd_level={vdd}

@@ -6,7 +6,7 @@
 
 * LINE TIMING
 * Line 0 primes the held level at 0.5 V; lines 1 and 2 step up and back down.
-.param tl=10u te=1.33u tr=2n
+.param tl=10u te=1.49u tr=2n
 .param e0a={te} e0b={te+tl} e0c={te+2*tl}
 
 .include line_drive.sp

@@ -3,7 +3,7 @@
 
 module sequencer #(
     parameter int COPY_EDGES  = 125,
-    parameter int DRAIN_EDGES = 50
+    parameter int DRAIN_EDGES = 60
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -5,7 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-.param tl=20u te=1.33u tr=2n tw=4.5u level=2.375
+.param tl=20u te=1.49u tr=2n tw=4.7u level=2.375
 .csparam supply={vdd} logic_supply={vddl}
 .csparam te={te} tw={tw}
 

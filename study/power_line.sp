@@ -5,7 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-.param tl=20u te=1.33u tr=2n tw=4.5u
+.param tl=20u te=1.49u tr=2n tw=4.7u
 .csparam supply={vdd} logic_supply={vddl}
 .csparam tl={tl} te={te} tw={tw}
 

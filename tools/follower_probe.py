@@ -61,7 +61,7 @@ def line(waves, level, e0, end):
     }
 
 
-def report(path, first_e0=7.33e-6, period=6e-6):
+def report(path, first_e0=7.49e-6, period=6e-6):
     table = read_table(path, len(COLUMNS))
     waves = dict(zip(COLUMNS, table.T))
     for index, (level, previous) in enumerate(zip(LEVELS, PREVIOUS)):

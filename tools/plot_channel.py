@@ -8,8 +8,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(__file__))
 from measure import MeasureError, read_table  # noqa: E402
 
-# The 4.25 V line of the channel bench: e0 at 7.33 us, held level read 5.6 to 5.9 us later.
-E0 = 7.33e-6
+# The 4.25 V line of the channel bench: e0 at 7.49 us, held level read 5.6 to 5.9 us later.
+E0 = 7.49e-6
 LEVEL = 4.25
 
 

@@ -67,7 +67,7 @@ def ledger(waves, level, e0, end):
     return pedestal, shares, error
 
 
-def report(path, first_e0=7.33e-6, period=6e-6):
+def report(path, first_e0=7.49e-6, period=6e-6):
     table = read_table(path, len(COLUMNS))
     waves = dict(zip(COLUMNS, table.T))
     total = 0

@@ -4,9 +4,9 @@
 module tb_sequencer;
 
     localparam int COPY_EDGES  = 125;
-    localparam int DRAIN_EDGES = 50;
+    localparam int DRAIN_EDGES = 60;
     localparam real PERIOD     = 20.0;
-    localparam real BLANK_LIMIT = 179 * PERIOD;
+    localparam real BLANK_LIMIT = (COPY_EDGES + DRAIN_EDGES + 4) * PERIOD;
 
     localparam int S1  = 0;
     localparam int S2  = 1;
@@ -446,6 +446,47 @@ module tb_sequencer;
         end
         expect_no_other_edges("reset in step 1");
         hold_state("reset in step 1, slot held across release");
+
+        // Slot inside the drain count that reset starts: ignored
+        start_log();
+        idle_edges(3);
+        #3 rst_n = 1'b0;
+        begin
+            real reset_time, release_time;
+            reset_time = $realtime;
+            #30 rst_n = 1'b1;
+            release_time = $realtime;
+            idle_edges(20);
+            slot_pulse(e0);
+            idle_edges(DRAIN_EDGES + 10);
+            expect_pair(S2, 1'b0, reset_time, "slot in the drain count");
+            expect_pair(S2, 1'b1, s2_after_release(release_time), "slot in the drain count");
+        end
+        expect_no_other_edges("slot in the drain count");
+        hold_state("slot in the drain count");
+
+        // Reset after the sample and before blank: no copy, the line is lost
+        start_log();
+        slot_pulse(e0);
+        at_time(e0 + 45.0);
+        rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        begin
+            real release_time;
+            release_time = $realtime;
+            at_time(e0 + 75.0);
+            blank = 1'b1;
+            #300 blank = 1'b0;
+            idle_edges(SEQUENCE_EDGES);
+            expect_pair(S1, 1'b1, e0, "reset after the sample");
+            expect_pair(S4, 1'b1, e0, "reset after the sample");
+            expect_pair(S4, 1'b0, e0 + PERIOD, "reset after the sample");
+            expect_pair(S2, 1'b0, e0 + 1.5 * PERIOD, "reset after the sample");
+            expect_pair(S1, 1'b0, e0 + 2.0 * PERIOD, "reset after the sample");
+            expect_pair(S2, 1'b1, s2_after_release(release_time), "reset after the sample");
+        end
+        expect_no_other_edges("reset after the sample");
+        hold_state("reset after the sample");
 
         // Sequence after reset
         start_log();

@@ -47,7 +47,7 @@ extracted layout or the model. Margin is the distance from the worst figure to t
 | hold_droop (stretch) | at most 1 mV | 0.300 mV | ff_hot | 0.70 mV |
 
 The power figure is for the highest-power line, a 3.75 V pixel after a 0.5 V line, 20 us long,
-with the sequencer as kit cells. The bench simulates 4.5 us from e0 and counts the rest of the line
+with the sequencer as kit cells. The bench simulates 4.7 us from e0 and counts the rest of the line
 at its periodic hold power (`doc/architecture.md`, "Change from the reviewed plan: the power
 bench's window").
 

@@ -44,9 +44,9 @@ then on the video line for 40 ns, from edge e0 to edge e2, with 2 ns edges.
 | 3 | SW1 off | rising edge e2 | C1 is left at vin plus SW1's charge, which step 4 overwrites |
 | 4 | SW3 on | first edge after blank's rising edge is seen through two flip-flops, after step 3 | the buffer copies V(h) plus its offset onto C1 |
 | 5 | SW3 off, slow edge | step 4 + 125 edges (2.5 us) | SW3's charge drains back into the low-impedance output |
-| 6 | SW2 on | step 5 + 50 edges (1.0 us) | the reformed channel takes its charge back from C1 and C2 equally |
+| 6 | SW2 on | step 5 + 60 edges (1.2 us) | the reformed channel takes its charge back from C1 and C2 equally |
 
-Step 6 ends at most 179 edges (3.58 us) after blank rises, which leaves 0.4 us inside the 4 us
+Step 6 ends at most 189 edges (3.78 us) after blank rises, which leaves 0.22 us inside the 4 us
 window. The counts are RTL parameters, set from the settling measured at the slow corners. The
 sample itself runs for the whole 40 ns pixel: tracking starts at the pixel's edge and has 28 ns
 before SW2 opens, whatever the drive delay of 1 to 4 ns adds.
@@ -59,9 +59,11 @@ Logic rules:
   step 4 takes once step 3 is done. A blank with no sample taken since the last step 6 does
   nothing, so SW2 stays on, and a second blank during steps 4 to 6 is ignored.
 - A blank shorter than the sequence does not cut it, because step 6 must come.
-- Reset opens every switch at once and enters step 5's drain count, so SW2 closes 52 clock
-  periods (1.04 us) after reset is released and never while SW3's slow edge may still conduct.
-  A slot before then is ignored. Hold then lasts until a slot. All eight outputs come straight
+- Reset opens every switch at once and enters step 5's drain count, so SW2 closes 62 clock
+  periods (1.24 us) after reset is released and never while SW3's slow edge may still conduct.
+  A slot before then is ignored, so the first slot must come at least 62 periods after release.
+  A reset during a line aborts it, and the column holds an uncompensated level until the next
+  line. Hold then lasts until a slot. All eight outputs come straight
   from flip-flops, so no decode glitch reaches a switch.
 
 ### Change from the reviewed plan: reset
@@ -71,7 +73,11 @@ instant, and SW3's slow edge kept it on for about 0.8 us after SW2 had closed, j
 out (design review, R11). The reset bench (`benches/reset.sp`) puts a 200 ns reset pulse 1.4 us
 into a line's step 4. With the plan's reset, SW2 and SW3 conducted together for 1349 ns at
 ss_hot; with this one they never do, at all five corners. The benches release reset at 205 ns and
-put the first e0 at 1.33 us, after the drain count.
+put the first e0 at 1.49 us, after the drain count.
+
+The drain count was 50 edges in the plan. With mismatch, phi3 at ss_hot reaches 1 V a mean 849 ns
+and at worst 945 ns over 30 samples after s3 falls, against 1010 ns to SW2's closing, about
+3.2 sigma. It is 60 edges (1.2 us) now, which still ends step 6 inside the 4 us blank.
 
 ## Why it works, and what is left
 
@@ -253,7 +259,7 @@ the range, so a late or early sample shows.
 | offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
 | stability | AC, loop broken at fb, input at twelve levels from 0.5 to 4.25 V, including both follower cut-offs; a level without a 0 dB crossing voids the run | pm_column_deg, pm_1pf_deg | phase_margin_* |
-| power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.5 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |
+| power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.7 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |
 | track | AC with SW1 and SW2 held on, input at 2.375 V | bw_mhz | tracking_bw (stretch) |
 | droop | 0.5 V sampled, then 50 us of hold from 10 us after step 6 with vin at 4.25 V, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
 | droop_high | as droop, 4.25 V held with vin at 0.5 V | droop_mv | hold_droop_high (project, stretch, ss_hot and ff_hot) |
@@ -278,12 +284,12 @@ sequencer (93 cells) costs about 100 to 170 CPU seconds a simulated microsecond,
 clock edge switches its clock tree and every timepoint evaluates some 1800 transistors. The whole
 line took more than the 30 minutes that sign-off gives one simulation by default, and alone it
 would have set CI's wall time past its 30-minute aim. We therefore simulate the line's active part
-only, from e0 to 4.5 us after it. That window holds the sample, steps 4 to 6 (which end 3.7 us
+only, from e0 to 4.7 us after it. That window holds the sample, steps 4 to 6 (which end 3.9 us
 after e0), the column's charge and its settling. After it the channel is in hold with the clock
 running, and its power repeats every clock period. The bench takes that hold power from the
-window's last 0.4 us (20 clock periods) and counts it for the remaining 15.5 us of the line:
+window's last 0.4 us (20 clock periods) and counts it for the remaining 15.3 us of the line:
 
-    P = (P_window * 4.5 us + P_hold * 15.5 us) / 20 us
+    P = (P_window * 4.7 us + P_hold * 15.3 us) / 20 us
 
 The time before e0 is not used, because the channel is still settling from power-up there. The
 pixel is 3.75 V after a 0.5 V line. A sweep of nine levels at tt with the RTL sequencer
@@ -292,6 +298,7 @@ there, 0.619 mW against 0.588 mW at 4.25 V, because the hold power is higher ins
 at 4.25 V. The bench runs at reltol 1e-3, since its figure is an average over microseconds. The
 study bench `power_line` in `study/study.toml` simulates the whole line at reltol 1e-4 and checks
 the composition and the tolerance together (see the failure note on the power bench's time).
+The window was 4.5 us until step 6 moved 0.2 us later with the 60-edge drain count.
 
 ## Layout
 

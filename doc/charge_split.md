@@ -48,15 +48,14 @@ phase_drv meets the edge with margin. Its phi2 10 to 90 % fall time is 0.15 to 0
 
 ## Rerun with the final sizes
 
-sample_net now has SW2 at W/L 8/0.5 (NMOS) and 6/0.5 (PMOS), and SW1 at 40/0.5 and 80/0.5. SW1's on-resistance, from an operating point of the two devices alone with 1 mV across them, is 47, 55 and 74 ohm at 0.5, 2.375 and 4.25 V at tt, and 37 to 87 ohm over the five corners. We took the lowest, 37 ohm at ff_cold and 0.5 V, because a smaller source resistance is the pessimistic side, and reran the sweep with a 240 ohm source.
+sample_net now has SW2 at W/L 8/0.5 (NMOS) and 12/0.5 (PMOS), and SW1 at 40/0.5 and 80/0.5. SW1's on-resistance, from an operating point of the two devices alone with 1 mV across them, is 47, 55 and 74 ohm at 0.5, 2.375 and 4.25 V at tt, and 37 to 87 ohm over the five corners. We took the lowest, 37 ohm at ff_cold and 0.5 V, because a smaller source resistance is the pessimistic side, and reran the sweep with a 240 ohm source.
 
-Run: `python3 tools/charge_split.py --wn 8 --wp 6 --rsource 240 --plot /tmp/cs_240.png` (the committed plot stays the 200 ohm design basis).
+Run: `python3 tools/charge_split.py --wn 8 --wp 12 --rsource 240 --plot /tmp/cs_240_12.png` (the committed plot stays the 200 ohm design basis).
 
 | Fall time | alpha 0.5 V, tt / ss_cold / ff_hot | alpha 4.25 V, tt / ss_cold / ff_hot | dV at 0.5 V, worst (mV) | dV at 4.25 V, worst (mV) |
 |---|---|---|---|---|
-| 0.5 ns | 0.487 / 0.487 / 0.487 | 0.496 / 0.495 / 0.497 | 0.32 | -0.03 |
-| 1 ns | 0.465 / 0.464 / 0.464 | 0.488 / 0.486 / 0.491 | 0.90 | -0.08 |
-| 2 ns | 0.415 / 0.415 / 0.413 | 0.465 / 0.459 / 0.472 | 2.18 | -0.22 |
+| 0.5 ns | 0.487 / 0.486 / 0.487 | 0.494 / 0.493 / 0.495 | 0.25 | -0.16 |
+| 1 ns | 0.462 / 0.462 / 0.462 | 0.483 / 0.480 / 0.486 | 0.69 | -0.44 |
+| 2 ns | 0.409 / 0.408 / 0.409 | 0.454 / 0.446 / 0.461 | 1.66 | -1.18 |
 
-The total charge is -42 to -50 fC at 0.5 V and +9 to +11 fC at 4.25 V, the smaller PMOS roughly halving the charge at 4.25 V against the 8/8 sizing. phase_drv's edges (0.15 to 0.27 ns) lie faster than the 0.5 ns row, which is the point taken: alpha within 0.013 of 1/2, and a residue of at most 0.32 mV at 0.5 V and 0.03 mV at 4.25 V before the column and the buffer are counted.
-
+The total charge is -30 to -37 fC at 0.5 V and +43 to +45 fC at 4.25 V. The 12 um PMOS, chosen for tracking at 4.25 V, quadruples the charge there against the 6 um one (+9 to +11 fC), because its overlap charge no longer cancels against the NMOS's, and it lowers the charge at 0.5 V, where its overlap charge now cancels more of the NMOS's. About 45 fC on C2' is a pedestal near 11 mV before compensation, inside the 12 mV budget. phase_drv's edges (0.15 to 0.27 ns) lie faster than the 0.5 ns row, which is the point taken: alpha within 0.014 of 1/2, and a residue of at most 0.25 mV at 0.5 V and 0.16 mV at 4.25 V before the column and the buffer are counted.

@@ -181,6 +181,65 @@ eased.
      - droop and droop_high benches at ss_hot and ff_hot (rows ``hold_droop``,
        ``hold_droop_high``)
 
+Review of the changes since R7
+------------------------------
+
+The changes for R8 to R12 (reset, drain keep-alive, SW2's 12 um PMOS, the fold resizing and wire
+loads, the drawn core, the droop window) were read by one reviewer with no part in them, who ran
+short simulations where reading was not enough.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A reset released less than the drain count before a slot loses that line: with a 200 ns
+       reset ending 0.6 us before e0, no sample was taken and the channel held the previous
+       level for the whole line (Icarus). A reset after the sample and before blank leaves C1
+       uncopied, and SW2 closes onto it, so that line holds an uncompensated level.
+     - medium
+     - The architecture states that the first slot must come at least 62 clock periods after
+       release, and that a reset aborts the line in progress. Both cases are in the Icarus test.
+       A line lost to a reset is the price of never closing SW2 on a conducting SW3.
+     - ``make test-rtl``: "slot in the drain count", "reset after the sample"
+   * - V2
+     - On the drawn core the uniform-field history row failed at tt (+1.53 mV at 0.5 V) and at
+       three more corners, while the pending list named ss_hot alone. At 2.375 V no follower
+       cuts off, so the drain keep-alive could not be the cause. It fits about 1.1 fF from h
+       to fb, tp and tn, which moves h with the output's step.
+     - high
+     - The coupling from h to the fb-side nets and the tails was traced to its shapes and cut
+       (``doc/layout.md``); the pending row states the figures on the drawn core.
+     - uniform bench on the drawn core at all five corners
+   * - V3
+     - With mismatch, phi3 at ss_hot reached 1 V a mean 849 ns and at worst 945 ns after s3
+       fell (30 samples), against 1010 ns to SW2's closing at step 6, about 3.2 sigma.
+     - low
+     - Drain count from 50 to 60 edges (1.2 us), which still ends step 6 inside the 4 us
+       blank. The first e0 of every bench moves to 1.49 us and the power window to 4.7 us.
+     - ``make test-rtl`` (SW2 closes at least 60 periods after s3 falls); reset bench
+   * - V4
+     - The balance row is taken at 2.375 V only. At the range ends the same bench read -2.6 %
+       and -4.0 % at tt (inside the 8 % Cin-step budget), and the row's text overstated what a
+       1 % mismatch does.
+     - low
+     - The row's text gives the effect by the architecture's formula (about 0.5 % of the
+       pedestal and 0.25 % of the offset for 1 %). The ends stay judged against the Cin-step
+       budget through the channel's held-error rows.
+     - balance row (``signoff/acc_core.toml``); channel bench
+   * - V5
+     - The charge-split rerun, the layout note's device table and balance, and the crossed-corner
+       results predated the 12 um PMOS and the drawn core.
+     - low
+     - Charge split rerun with the 12 um PMOS; layout note updated. The crossed corners keep
+       the figures of the commit they name.
+     - ``python3 tools/charge_split.py --wn 8 --wp 12 --rsource 240``
+
 Review of the power bench's window
 ----------------------------------
 

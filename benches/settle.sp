@@ -29,7 +29,9 @@ rvid vid_src vin 200
 xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel
 xcol near far 0 column_load
 
-.tran 1n {e0c+9.9u}
+* Output starts at the first e0, so that reset's drain count at power-up, which closes SW2 near
+* 1.44 us, is not taken for a line's step 6.
+.tran 1n {e0c+9.9u} {e0a}
 .control
 set num_threads=1
 save v(far) v(xdut.phi2)

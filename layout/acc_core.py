@@ -18,6 +18,10 @@ SUPPLIES = ["vdd", "vss"]
 H_SIDE = ["h", "sph", "snh", "dph", "dnh"]
 FB_SIDE = ["fb", "spf", "snf", "dpf", "dnf"]
 TWIN = dict(zip(H_SIDE, FB_SIDE)) | dict(zip(FB_SIDE, H_SIDE))
+MOVING = FB_SIDE + ["out"]   # nets that slew with the output while h floats
+# out leaves SW3 downwards to the gate channel, because the h track of the switch band spans
+# SW3 on its way to the h spine.
+DOWNWARD = {"out"}
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
 CIN_SIDE = 2.0
@@ -116,11 +120,14 @@ P_FOLLOWERS = Group("p_followers", "p", wells=[
     ("spf", [Island("xmpff", 6, "dpf spf dpf spf", "fb fb fb")]),
     ("sph", [Island("xmpfh", 6, "dph sph dph sph", "h h h")]),
 ])
+# A dummy between the h and fb islands keeps the fb gates out of reach of the h gates.
 N_FOLLOWERS = Group("n_followers", "n", islands=[
     dummy("xmnfh", 4, "vss"),
     Island("xmnfh", 4, "snh dnh snh", "h h"),
+    dummy("xmnfh", 4, "vss"),
     Island("xmnff", 4, "snf dnf snf", "fb fb"),
     Island("xmnff", 4, "snf dnf snf", "fb fb"),
+    dummy("xmnfh", 4, "vss"),
     Island("xmnfh", 4, "snh dnh snh", "h h"),
     dummy("xmnfh", 4, "vss"),
 ])
@@ -156,12 +163,12 @@ N_SINKS = Group("n_sinks", "n", islands=[
 # SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine
 SWITCH_N = Group("switch_n", "n", islands=[
     Island("xsw1n", 4, "vin a vin a vin", "phi1 phi1 phi1 phi1"),
-    Island("xsw3n", 1, "a out", "phi3"),
+    Island("xsw3n", 1, "out a", "phi3"),
     Island("xsw2n", 2, "a h a", "phi2 phi2"),
 ])
 SWITCH_P = Group("switch_p", "p", "vdd", islands=[
     Island("xsw1p", 8, "vin a vin a vin a vin a vin", "phi1b " * 8),
-    Island("xsw3p", 1, "a out", "phi3b"),
+    Island("xsw3p", 1, "out a", "phi3b"),
     Island("xsw2p", 2, "a h a", "phi2b phi2b"),
 ])
 
@@ -176,12 +183,19 @@ BANDS = [
 FLIPPED = 4           # bands from here on are mirrored in y
 
 # met3 verticals joining a net's tracks across bands (x in um); twins mirror about x = 0
+# The tails pass the middle of the column more than 8 um (Magic's coupling halo) beyond the
+# ends of the h tracks and the follower gates, and right of the column axis, clear of the h
+# strap from the array.
 VERTICAL = {
     "sph": -19.0, "spf": 19.0, "snh": -19.0, "snf": 19.0,
     "dph": -13.0, "dpf": 13.0, "dnh": -13.0, "dnf": 13.0,
     "h": -4.0, "fb": 4.0,
-    "tp": -1.0, "tn": 1.0, "pb": -7.0, "nb": -7.0,
+    "tp": 36.0, "tn": 40.0, "pb": -7.0, "nb": -7.0,
 }
+# fb crosses the h tracks of both follower gate channels on met4, over a vss met3 plate
+# tied to the shield tracks beside them
+LIFTED = {"fb"}
+PLATE = 3.0           # half width of the plate
 
 
 # RULES (um)
@@ -269,7 +283,10 @@ def draw_island(canvas, island, x0):
         mcons = cuts(centres[0] - CUT / 2, centres[-1] + CUT / 2, 0.36, 0.0)
         for y in mcons:
             canvas.square("mcon", centre, y, CUT)
-        canvas.pin(net, centre, mcons[0] - CUT / 2 - 0.06, 1)
+        if net in DOWNWARD:
+            canvas.pin(net, centre, mcons[-1] + CUT / 2 + 0.06, -1)
+        else:
+            canvas.pin(net, centre, mcons[0] - CUT / 2 - 0.06, 1)
 
     # gates with their contact pads below the diffusion
     pad_y = -PAD_GAP - 0.165
@@ -353,7 +370,7 @@ def draw_group(canvas, group, x0):
 # BANDS AND CHANNELS
 def channel_order(nets, h_first):
     """Tracks from the group outwards: one side's nets, the others, the supplies, the other side's."""
-    near, far = (H_SIDE, FB_SIDE) if h_first else (FB_SIDE, H_SIDE)
+    near, far = (H_SIDE, MOVING) if h_first else (MOVING, H_SIDE)
     rank = lambda net: (0 if net in near else 2 if net in SUPPLIES else 3 if net in far else 1, net)  # noqa: E731
     return sorted(nets, key=rank)
 
@@ -365,7 +382,7 @@ def channel_tracks(nets, edge, direction, h_first):
         if previous is not None:
             offset += TRACK_PITCH
             sides = {previous, net}
-            if sides & set(H_SIDE) and sides & set(FB_SIDE) or len(sides & set(SUPPLIES)) == 1:
+            if sides & set(H_SIDE) and sides & set(MOVING) or len(sides & set(SUPPLIES)) == 1:
                 offset += SIDE_GAP
         tracks[net] = edge + direction * offset
         previous = net
@@ -374,7 +391,7 @@ def channel_tracks(nets, edge, direction, h_first):
 
 def shielded(nets):
     """A channel that holds both sides and no supply gets a vss track between the sides."""
-    if nets & set(H_SIDE) and nets & set(FB_SIDE) and not nets & set(SUPPLIES):
+    if nets & set(H_SIDE) and nets & set(MOVING) and not nets & set(SUPPLIES):
         return nets | {"vss"}
     return nets
 
@@ -399,6 +416,8 @@ class Router:
             spans.setdefault(net, []).append(x)
         for net, xs in spans.items():
             self.tracks.append([net, tracks[net], xs, self.channels, supply])
+        for net in set(tracks) - set(spans):
+            self.tracks.append([net, tracks[net], [], self.channels, supply])
         return self.channels
 
     def track(self, net, channel):
@@ -414,7 +433,7 @@ class Router:
                 reach[net] = (min(low, y), max(high, y))
 
         # twins in one channel get one symmetric span
-        extent = {(net, channel): (min(xs), max(xs)) for net, _, xs, channel, _ in self.tracks}
+        extent = {(net, channel): (min(xs), max(xs)) for net, _, xs, channel, _ in self.tracks if xs}
         for net, y, xs, channel, supply in self.tracks:
             joins = []
             if net in SUPPLIES and supply is None:
@@ -449,9 +468,23 @@ class Router:
         for net, count in counts.items():
             assert count == 1 or net in VERTICAL or net in SUPPLIES, f"{net} has {count} tracks and no vertical"
         for net, (low, high) in reach.items():
-            if net not in SUPPLIES:
-                x = VERTICAL[net]
+            if net in SUPPLIES:
+                continue
+            x = VERTICAL[net]
+            if net not in LIFTED:
                 canvas.box("met3", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+                continue
+            canvas.box("met4", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
+            for y in (low, high):
+                canvas.square("met3", x, y, 0.5)
+                canvas.square("via3", x, y, 0.2)
+                canvas.square("met4", x, y, 0.5)
+            shields = [y for name, y, _, channel, _ in self.tracks
+                       if name == "vss" and low < y < high and channel not in self.free]
+            assert shields, f"{net} crosses no shield track"
+            canvas.box("met3", x - PLATE, min(shields) - 0.3, x + PLATE, max(shields) + 0.3)
+            for y in shields:
+                canvas.square("via2", x, y, 0.2)
 
 
 def band_cell(canvas, groups, number):

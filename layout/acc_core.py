@@ -416,6 +416,7 @@ class Router:
             spans.setdefault(net, []).append(x)
         for net, xs in spans.items():
             self.tracks.append([net, tracks[net], xs, self.channels, supply])
+        # shield tracks with no pins of their own
         for net in set(tracks) - set(spans):
             self.tracks.append([net, tracks[net], [], self.channels, supply])
         return self.channels
@@ -474,6 +475,8 @@ class Router:
             if net not in LIFTED:
                 canvas.box("met3", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
                 continue
+
+            # lifted vertical over its vss plate
             canvas.box("met4", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
             for y in (low, high):
                 canvas.square("met3", x, y, 0.5)

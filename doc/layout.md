@@ -10,7 +10,9 @@ The plot is made by `make layout-plot` (`tools/plot_layout.py`, from the GDS wit
 
 The transistors stand in one column of eight bands, each centred on the column's axis, with the MIM array to its left and the switches under the array. The lower four bands are the upper four mirrored in y, so the P followers' gate channel meets the N followers' gate channel in the middle of the column, where the h feed from the array arrives. Every group sits next to the groups it shares nets with.
 
-Every group sits in its own guard ring: a p+ ring on vss around NMOS, and an n+ ring on the well's net inside the n-well around PMOS. Each finger has its own contact columns and a gate contact on the far side of the diffusion from its source and drain. Source, drain and ring lines go up on met1 to a met2 track in the channel on one side of the band, and gate lines go to a channel on the other side. A track spans only the pins it joins. The tracks of one net in several channels are joined by a met3 vertical, and the verticals of an h-side net and its fb-side twin sit at mirrored x (sph and spf at -19 and +19 um, dph and dpf at -13 and +13 um, snh, snf, dnh and dnf likewise). In each channel the tracks of one side lie nearest the group, then the other nets, the supply tracks and the other side's tracks, with 1.2 um of extra space around the supplies and between the sides. A channel that holds both sides and no supply gets a vss track between them. The two channels that face each other across a band gap put the same side outermost, and that side alternates from gap to gap, so no h-side track faces an fb-side track. Twin tracks in one channel get the same span, symmetric about the axis, except h and fb, whose tracks span only their own pins. vdd and vss run on met3 verticals at both edges of the column.
+Every group sits in its own guard ring: a p+ ring on vss around NMOS, and an n+ ring on the well's net inside the n-well around PMOS. Each finger has its own contact columns and a gate contact on the far side of the diffusion from its source and drain. Source, drain and ring lines go up on met1 to a met2 track in the channel on one side of the band, and gate lines go to a channel on the other side. A track spans only the pins it joins. The tracks of one net in several channels are joined by a met3 vertical, and the verticals of an h-side net and its fb-side twin sit at mirrored x (sph and spf at -19 and +19 um, dph and dpf at -13 and +13 um, snh, snf, dnh and dnf likewise). In each channel the tracks of one side lie nearest the group, then the other nets, the supply tracks and the other side's tracks, with 1.2 um of extra space around the supplies and between the sides. out counts as the fb side here, because it slews with fb while h floats. A channel that holds both sides and no supply gets a vss track between them, drawn across the full column even where no pin of the channel is on vss.
+
+The h tracks of the two follower gate channels span both outer islands, so they pass under the middle of the column. The h vertical at -4 um joins them on met3. fb joins its two tracks at +4 um on met4, across a vss met3 plate 6 um wide that is tied to the shield tracks on either side of the h tracks, so fb never faces h directly. The tails run their verticals right of the followers (tp at +36 um, tn at +40 um), more than 8 um (Magic's coupling halo) beyond the follower gates and the ends of the h tracks, and clear of the h strap from the array on the left. The two channels that face each other across a band gap put the same side outermost, and that side alternates from gap to gap, so no h-side track faces an fb-side track. Twin tracks in one channel get the same span, symmetric about the axis, except h and fb, whose tracks span only their own pins. vdd and vss run on met3 verticals at both edges of the column.
 
 | Band | Group | Devices, fingers x W/L (um) | Arrangement |
 |---|---|---|---|
@@ -19,13 +21,15 @@ Every group sits in its own guard ring: a p+ ring on vss around NMOS, and an n+ 
 | 3 | N diodes | xmndh, xmndf: 2 x 5/2 each; xmngp 5/2 | A B B A with dummies |
 | 3 | P keep-alive | xmpkh, xmpkf: 2 x 3.375/9 each | A B B A with dummies, vdd well, beside the N diodes they feed |
 | 4 | P followers | xmpfh, xmpff: 6 x 10/2 each | four n-wells A B B A, each on its source (sph or spf) with an n+ ring and three fingers, one p+ ring on vss around all |
-| 5 | N followers | xmnfh, xmnff: 4 x 7.5/2 each | A B B A, a dummy at each end |
+| 5 | N followers | xmnfh, xmnff: 4 x 7.5/2 each | A B B A, a dummy at each end and one between each h island and the fb islands |
 | 6 | P diodes | xmpdh, xmpdf: 2 x 10/2 each; xmpgn 10/2 | A B B A with dummies, vdd well |
 | 6 | N keep-alive | xmnkh, xmnkf: 2 x 1.34/4.5 each | A B B A with dummies, beside the P diodes they feed |
 | 7 | P pair | xmpph, xmppf: 2 x 11/5.5 each | A B B A with common source tp, dummies, vdd well |
 | 8 | N sinks | xmnsh, xmnsf: 2 x 6.7/4.5 each; xmnt 2 x 8.1/4.5; xmnb 0.42/1.5 | A B B A with dummies; tail and boost in the same ring |
-| switches | P switches | xsw1p 8 x 10/0.5, xsw3p 1/0.5, xsw2p 6/0.5 | vdd well, under the array, SW2 at the right end |
-| switches | N switches | xsw1n 4 x 10/0.5, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end |
+| switches | P switches | xsw1p 8 x 10/0.5, xsw3p 1/0.5, xsw2p 6/0.5 | vdd well, under the array, SW2 at the right end; SW3's out column leads down to the gate channel |
+| switches | N switches | xsw1n 4 x 10/0.5, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end; SW3's out column leads down to the gate channel |
+
+The h track of the switch band runs from the P group's SW2 to the spine, over the N group's SW1 and SW3. SW3's out columns therefore lead down to a track in the gate channel, which holds no h, and never pass under the h track.
 
 The finger widths of every device add up to its W in the cell files exactly. Dummies have gate, source and drain on one net (vss in NMOS groups, the well's net in PMOS groups), so LVS drops them. The P pair's bulk is vdd, as in the netlist. The P follower wells hold no dummy fingers, because an n-well loads its net with 0.12 fF/um2 in the extraction.
 
@@ -45,32 +49,32 @@ The pattern is symmetric about the centre unit, so C1, C2 and the trim unit shar
 
 ## Wiring on the sensitive nets
 
-The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third is the committed layout, with no clamps and with the h and fb coupling taken out (see the next section).
+The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth is the committed layout, with fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section).
 
-| Net | Full-width tracks (fF) | Mirrored bands (fF) | Committed (fF) | Target (fF) |
-|---|---|---|---|---|
-| a | 282.2 | 187.2 | 193.1 | 120 |
-| h | 295.5 | 214.2 | 193.1 | 120 |
-| fb | 84.5 | 35.0 | 25.8 | 60 |
-| sph | 255.1 | 117.6 | 98.1 | 40 |
-| spf | 227.5 | 112.9 | 98.7 | 40 |
-| snh | 143.6 | 47.1 | 44.3 | 40 |
-| snf | 133.4 | 48.9 | 43.1 | 40 |
-| dph | 103.7 | 45.2 | 44.8 | 40 |
-| dpf | 103.7 | 47.3 | 45.9 | 40 |
-| dnh | 76.7 | 35.4 | 34.7 | 40 |
-| dnf | 78.7 | 36.1 | 35.3 | 40 |
-| tn | 101.5 | 33.3 | 33.2 | 60 |
-| tp | 150.0 | 46.7 | 46.8 | 60 |
-| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 60 |
-| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 60 |
-| sph - spf | +27.6 | +4.7 | -0.6 | +-3 |
-| snh - snf | +10.2 | -1.9 | +1.3 | +-3 |
-| dph - dpf | 0.0 | -2.1 | -1.1 | +-3 |
-| dnh - dnf | -2.0 | -0.7 | -0.5 | +-3 |
-| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 2 |
+| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | Committed (fF) | Target (fF) |
+|---|---|---|---|---|---|
+| a | 282.2 | 187.2 | 193.1 | 193.3 | 120 |
+| h | 295.5 | 214.2 | 193.1 | 195.2 | 120 |
+| fb | 84.5 | 35.0 | 25.8 | 25.2 | 60 |
+| sph | 255.1 | 117.6 | 98.1 | 97.8 | 40 |
+| spf | 227.5 | 112.9 | 98.7 | 96.4 | 40 |
+| snh | 143.6 | 47.1 | 44.3 | 43.8 | 40 |
+| snf | 133.4 | 48.9 | 43.1 | 40.6 | 40 |
+| dph | 103.7 | 45.2 | 44.8 | 44.7 | 40 |
+| dpf | 103.7 | 47.3 | 45.9 | 46.8 | 40 |
+| dnh | 76.7 | 35.4 | 34.7 | 34.7 | 40 |
+| dnf | 78.7 | 36.1 | 35.3 | 35.8 | 40 |
+| tn | 101.5 | 33.3 | 33.2 | 35.6 | 60 |
+| tp | 150.0 | 46.7 | 46.8 | 46.5 | 60 |
+| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 5.1, 1.2 | 60 |
+| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 7.4, 3.1 | 60 |
+| sph - spf | +27.6 | +4.7 | -0.6 | +1.5 | +-3 |
+| snh - snf | +10.2 | -1.9 | +1.3 | +3.2 | +-3 |
+| dph - dpf | 0.0 | -2.1 | -1.1 | -2.1 | +-3 |
+| dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | +-3 |
+| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2 |
 
-The targets met are fb, dnh, dnf, tn, tp, the pair outputs and the four twin differences. a, h, the follower sources, the P follower drains and the worst coupling between the sides are still missed:
+The targets met are fb, dnh, dnf, tn, tp, the pair outputs and three of the four twin differences. snh - snf moved from +1.3 to +3.2 fF in the last pass, mostly because snf lost 2.5 fF, and now misses its target by 0.2 fF. This was not traced to its shapes. a, h, the follower sources, the P follower drains and the worst coupling between the sides are still missed:
 
 - Most of sph and spf is the P follower wells (74 fF of each net is to vss). Each net has two wells, since the followers are common-centroid with one well per island, and the extraction puts 0.12 fF/um2 on an n-well.
 - About 90 fF of a and of h is in the MIM array: the plate edges over the met3 strips, the vss strips between units, and the buses, which span the array. Cutting the met3 strips down to a pad under each unit took only 7 fF off each net and broke met3.3c, so the strips stay.
@@ -79,37 +83,67 @@ The targets met are fb, dnh, dnf, tn, tp, the pair outputs and the four twin dif
 
 ### Coupling onto h
 
-h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb and the fb-side follower nodes and tails move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The committed layout has 0.53 fF to fb, 0.29 fF to tp, 0.20 fF to tn, 0.07 fF to out and 0.05 fF to spf, and nothing to dnf, dpf or snf. The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.0 fF to dnh and snh) does no harm, because those nodes follow h itself. The 12.9 fF from a to h moves h by about 10 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
+h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb, the fb-side follower nodes, the tails and out move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The table gives what is left in the two later layouts (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between h and the net in `build/extracted/acc_core.spice`). A blank is a pair that the extraction does not report.
+
+| Net | Own h and fb spans (fF) | Committed (fF) | Where it was |
+|---|---|---|---|
+| fb | 0.531 | 0.058 | the fb met3 vertical at +4 um over both h tracks of the follower gate channels (about 0.2 fF, as for tn), and the h and fb gates of the N followers 2 um apart (0.08 fF) |
+| tp | 0.292 | | the tp met3 vertical at -1 um over both h tracks, and 3 um beside the h vertical |
+| tn | 0.198 | | the tn met3 vertical at +1 um over both h tracks |
+| out | 0.067 | | SW3's out line under the h track of the switch band, and the out track 0.8 um beside it |
+| spf | 0.051 | 0.038 | mostly the met4 strap that feeds h from the array (0.022 fF of the 0.038 fF left) |
+| dnf | | 0.002 | |
+| snf, dpf, in1, in2, ip1, ip2 | | | |
+| all of these | 1.139 | 0.098 | |
+
+The shapes were found with Magic's extraction of variants of the GDS, each with the shapes of one layer in one box removed, and with klayout.db Regions of the h and fb nets (overlaps, and shapes within Magic's 8 um coupling halo). Of the 0.098 fF left, about 0.036 fF (to fb and spf together) is the met4 strap that feeds h from the array, which passes within 8 um of the fb track and the left fb well. The rest was not traced further. The P followers' gate channel also lacked its vss shield track, because only tracks with pins were drawn, and its share was not measured on its own.
+
+The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.1 fF to snh and 2.0 fF to dnh) does no harm, because those nodes follow h itself. The 13.8 fF from a to h moves h by about 10 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
 
 ## Balance of C1 against C2 and Cin
 
-The balance row uses `benches/balance.sp` on the extracted core. The buffer runs in unity feedback (fb on out) with buf_output, bias_mirror and the column line, SW1 to SW3 and the boost are off, a and h sit at 2.375 V, and a 10 kHz AC source on a and then on h gives each node's capacitance from its current. The other node is AC-grounded in each case, so the a to h coupling counts on both sides. The figures come from `signoff sim signoff/acc_core.toml balance --corner CORNER` on the committed layout.
+The balance row uses `benches/balance.sp` on the extracted core. The buffer runs in unity feedback (fb on out) with buf_output, bias_mirror and the column line, SW1 to SW3 and the boost are off, a and h sit at 2.375 V, and a 10 kHz AC source on a and then on h gives each node's capacitance from its current. The other node is AC-grounded in each case, so the a to h coupling counts on both sides. The figures come from `signoff run signoff/acc_core.toml` on the committed layout (the balance bench at each of its three corners).
 
 | Corner | C1 at a (fF) | C2 + Cin at h (fF) | Balance |
 |---|---|---|---|
-| tt | 2321.8 | 2312.4 | +0.41 % |
-| ss_hot | 2606.0 | 2592.7 | +0.51 % |
-| ff_cold | 2057.2 | 2052.6 | +0.22 % |
+| tt | 2325.4 | 2317.0 | +0.36 % |
+| ss_hot | 2609.7 | 2597.3 | +0.48 % |
+| ff_cold | 2060.5 | 2057.2 | +0.16 % |
 
-The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit is therefore 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot.
+The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit is therefore 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbs without a new trim.
 
 ## Channel on the drawn core
 
-With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The runs were `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot` on the committed layout, and the same with `--schematic` for the schematic columns, each as one ngspice process. The drift is the share "hold-node drift from SW2 off to the copy's end" from `tools/residues.py` on each run's data file.
+With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot` on the committed layout, each as one ngspice process. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
 
 | Level | Drawn core, tt | Schematic, tt | Drawn core, ss_hot | Schematic, ss_hot |
 |---|---|---|---|---|
-| 0.5 V | -2.83 mV | -0.88 mV | -3.13 mV | -1.15 mV |
-| 2.375 V | +0.29 mV | -0.03 mV | -0.65 mV | -0.48 mV |
-| 4.25 V | +1.64 mV | +0.33 mV | -1.10 mV | -1.34 mV |
-| drift at 0.5 V | -2.84 mV | -1.02 mV | -2.52 mV | -0.92 mV |
+| 0.5 V | -1.23 mV | -0.88 mV | -1.69 mV | -1.15 mV |
+| 2.375 V | -0.26 mV | -0.03 mV | -1.02 mV | -0.48 mV |
+| 4.25 V | +0.19 mV | +0.33 mV | +0.33 mV | -1.34 mV |
+| drift at 0.5 V | -1.06 mV | -1.02 mV | -0.93 mV | -0.92 mV |
 
-The drawn core meets the 5 mV rows at both corners, with 2.17 mV of margin at tt. It is still 1.95 mV worse than the schematic at 0.5 V and 1.31 mV at 4.25 V at tt, and most of that is the drift, which the remaining 1.1 fF from h to fb, tp and tn accounts for. ff_cold and the other corners were not run on the drawn core.
+The drawn core meets the 5 mV rows at both corners, with 3.31 mV of margin at ss_hot. The drift at 0.5 V is now within 0.04 mV of the schematic's at tt and 0.01 mV at ss_hot, against 1.8 mV and 1.6 mV more before the fb crossing and the tails were moved. ff_cold and the other corners were not run on the drawn core.
+
+## Uniform field on the drawn core
+
+The uniform-field bench holds each level after the far level and after itself, and the row uniform_history (within +-1 mV) takes the difference. The runs were `signoff sim signoff/jacaranda.toml uniform --corner CORNER` on the committed layout, one ngspice process each. The earlier column is the same bench on the layout with h and fb on their own spans, which was not rerun.
+
+| Corner | History at 0.5 V | At 4.25 V | At 2.375 V | Earlier layout, range |
+|---|---|---|---|---|
+| tt | +0.445 mV | -0.023 mV | +0.697 mV | -1.14 to +1.53 mV |
+| ss_cold | +0.505 mV | +0.041 mV | +0.509 mV | -0.94 to +1.45 mV |
+| ss_hot | -0.060 mV | +0.152 mV | +0.379 mV | -0.86 to +0.91 mV |
+| ff_cold | +0.699 mV | -0.069 mV | +0.891 mV | -1.30 to +1.91 mV |
+| ff_hot | -0.033 mV | -0.259 mV | +0.583 mV | -1.54 to +1.21 mV |
+
+The row is met at all five corners, with the worst at ff_cold (+0.891 mV at 2.375 V). The held error itself (row uniform_error, +-5 mV) lies between -2.04 and +0.47 mV. The remaining history is largest at 2.375 V, the level whose far level is 4.25 V, and it is of the size that the same bench gives on the schematic (`--schematic`, run in the earlier pass and not repeated here, 0.94 mV at worst at ff_cold), so it does not come from the layout. It was not broken down further in this pass.
 
 ## Not done
 
 - Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c").
 - Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
 - The array and the switches use about half of the column's height, which leaves about 125 x 100 um empty above and below them.
-- The remaining coupling from h to fb (0.53 fF), tp and tn was not traced to its shapes.
+- Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.
+- `signoff run signoff/jacaranda.toml` was not repeated on this layout. Its uniform and channel rows were run one corner at a time with `signoff sim`, as given above.
 - buf_output, bias_mirror and the phase generator are not drawn, so the balance bench simulates them from their schematics.

@@ -322,6 +322,33 @@ Residue ledger, R4 and S1
   moving through the copy. It is the one share that the plan did not budget, and it depends on
   the previous line.
 
+Residue ledger on the drawn core, R8
+  ``make residues`` (channel bench at ss_hot on acc_core's extracted netlist, after the drain
+  keep-alive, SW2's 12 um PMOS and the second layout pass). The hold-node drift is split where
+  the output has settled to within 2 mV of its value at the copy's end: before that point the
+  followers settle and the output's slew moves them, after it only the follower drains move h.
+
+  =================================================================== ========= ========= =========
+  Share (mV)                                                          4.25 V    0.5 V     2.375 V  
+  =================================================================== ========= ========= =========
+  SW2 pedestal before compensation (not a share)                      +8.662    -5.483    +0.390   
+  tracking in the sample                                              +0.674    -0.861    -0.929   
+  buffer offset copied onto C1                                        -0.055    -0.015    -0.026   
+  unfinished copy while SW3 is on                                     +0.008    -0.003    -0.000   
+  SW3 charge after its slow edge                                      +0.014    -0.085    -0.100   
+  hold-node drift until the output settles (followers, output slew)   +0.174    -0.926    +0.247   
+  hold-node drift from then to the copy's end (follower drains)       -0.028    -0.001    -0.000   
+  hold-node drift from the copy's end to step 6, half                 -0.002    +0.001    -0.001   
+  compensation residue (alpha, C1 against C2', skew)                  -0.337    +0.229    -0.154   
+  buffer offset and gain at the output                                -0.123    -0.024    -0.050   
+  column line, far end against near end                               +0.001    -0.001    -0.000   
+  held error at the far end                                           +0.325    -1.687    -1.015   
+  =================================================================== ========= ========= =========
+
+  The drain drift after the output settles is below 0.03 mV at every level, where it was
+  -2.14 mV at 4.25 V before the keep-alive. The largest drift share left is the output's slew
+  at 0.5 V after a 4.25 V line, -0.93 mV.
+
 Level shifter crossing, R7
   ``make crossing-ls`` at ss, -40 C, vdd 5.25 V and vddl 1.6 V: pull-down 396.4 uA against
   pull-up 97.4 uA, a ratio of 4.07. All four phases flip, with on and off delays of 0.59 to

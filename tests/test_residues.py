@@ -82,6 +82,29 @@ def test_ledger_settling_and_drift_in_either_order_of_size():
         assert values[5] == pytest.approx(drift, abs=1e-9)
 
 
+def test_ledger_output_slew_counts_until_the_output_settles():
+    table = synthetic(drift=-0.6e-3)
+    time = table[:, 0]
+    copy_start = E0 + 140e-9
+    bump = np.where((time >= copy_start) & (time < copy_start + 0.8e-6), 1.0, 0.0)
+    table[:, 4] += 50e-3 * bump
+    table[:, 2] += -1.5e-3 * bump
+    _, shares, error = residues.ledger(waves(table), 4.25, E0, END)
+    values = list(shares.values())
+    assert values[4] == pytest.approx(-0.6e-3 * 0.8, abs=2e-6)
+    assert values[5] == pytest.approx(-0.6e-3 * 0.2, abs=2e-6)
+    assert sum(values) == pytest.approx(error, abs=1e-12)
+
+
+def test_ledger_output_never_settled_fails():
+    table = synthetic()
+    time = table[:, 0]
+    copy_end = E0 + 2.64e-6
+    table[:, 4] += np.clip((time - E0 - 1e-6) / (copy_end - E0 - 1e-6), 0, 1) * 0.1
+    with pytest.raises(measure.MeasureError):
+        residues.ledger(waves(table), 4.25, E0, END)
+
+
 def test_ledger_without_compensation_fails():
     table = synthetic()
     table[:, 8] = 0.0

@@ -10,12 +10,29 @@ from measure import MeasureError, crossings, read_table  # noqa: E402
 LEVELS = (4.25, 0.5, 2.375)
 C1_SHARE = 0.5
 COLUMNS = ("time", "vin", "h", "a", "near", "far", "phi1", "phi2", "phi3")
+OUTPUT_SETTLED = 2e-3
+SETTLED_BEFORE_END = 0.2e-6
 
 
 def sample(time, wave, at):
     if at < time[0] or at > time[-1]:
         raise MeasureError(f"no data at {at * 1e6:.3f} us")
     return float(np.interp(at, time, wave))
+
+
+def settled_time(time, wave, start, stop, tolerance):
+    """First time after start from which wave stays within tolerance of its value at stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples while SW3 is on")
+    t, v = time[inside], wave[inside]
+    outside = np.nonzero(np.abs(v - sample(time, wave, stop)) > tolerance)[0]
+    if outside.size == 0:
+        return float(t[0])
+    settled = float(t[min(outside[-1] + 1, t.size - 1)])
+    if settled > stop - SETTLED_BEFORE_END:
+        raise MeasureError("the output is still moving in the copy's last 0.2 us")
+    return settled
 
 
 def ledger(waves, level, e0, end):
@@ -42,8 +59,11 @@ def ledger(waves, level, e0, end):
     before_open = opening - 0.5e-9
     track = at("h", before_open) - level
     pedestal = at("h", closed) - at("h", before_open)
-    settle = at("h", copy_start) - at("h", closed)
-    drift_copy = at("h", copy_end) - at("h", copy_start)
+    # The output's slew after the sample moves the followers and, through them, h, until the
+    # output has settled; after that only the follower drains still move h.
+    settled = settled_time(time, waves["near"], copy_start, copy_end, OUTPUT_SETTLED)
+    settle = at("h", settled) - at("h", closed)
+    drift_copy = at("h", copy_end) - at("h", settled)
     drift_after = at("h", reform - 20e-9) - at("h", copy_end)
     offset_copy = at("near", copy_end) - at("h", copy_end)
     copy = at("a", copy_end) - at("near", copy_end)
@@ -54,8 +74,8 @@ def ledger(waves, level, e0, end):
         "buffer offset copied onto C1": C1_SHARE * offset_copy,
         "unfinished copy while SW3 is on": C1_SHARE * copy,
         "SW3 charge after its slow edge": C1_SHARE * charge_sw3,
-        "hold-node drift from SW2 off to step 4 (h-side follower settling)": settle,
-        "hold-node drift through the copy (follower drains, copy coupling)": drift_copy,
+        "hold-node drift until the output settles (followers, output slew)": settle,
+        "hold-node drift from then to the copy's end (follower drains)": drift_copy,
         "hold-node drift from the copy's end to step 6, half": (1 - C1_SHARE) * drift_after,
         "compensation residue (alpha, C1 against C2', skew)":
             held - track - settle - drift_copy - (1 - C1_SHARE) * drift_after

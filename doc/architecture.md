@@ -134,8 +134,9 @@ keep-alive) gives these worst shares:
 
 Two shares exceed their budgets: tracking, and SW2's pedestal before compensation, which reaches
 -12.37 mV at 0.5 V at ff_hot against 12 mV (its residue is inside the compensation share above).
-The drift must come down further before the core is drawn, because extraction adds capacitance on
-h and on the follower sources, which slows the settling that causes it.
+On the drawn core at ss_hot (`make residues`, ledger in the design review) the drift splits into
+-0.93 mV at most while the output settles after the sample and under 0.03 mV from then to the
+copy's end, and the held error is +0.33, -1.69 and -1.02 mV at 4.25, 0.5 and 2.375 V.
 
 ## Change from the reviewed plan: the follower boost
 

@@ -24,7 +24,7 @@ MOVING = FB_SIDE + ["out"]   # nets that slew with the output while h floats
 DOWNWARD = {"out"}
 
 # C1 trim unit, also xc1_cin in cells/sample_net.sp
-CIN_SIDE = 2.0
+CIN_SIDE = 1.0
 
 
 # DEVICE SIZES
@@ -160,14 +160,17 @@ N_SINKS = Group("n_sinks", "n", islands=[
     Island("xmnt", 2, "vss tn vss", "nb nb"),
     Island("xmnb", 1, "vss snh", "phi4"),
 ])
-# SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine
+# SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine.
+# SW1 is drawn with as few fingers as the band allows. The kit's 5 V models put a fixed GIDL
+# current on every finger whose gate is off across its a side, and 10 um fingers fall in a
+# narrower bin that leaks more per um. SW1 faces 3.75 V through the whole hold.
 SWITCH_N = Group("switch_n", "n", islands=[
-    Island("xsw1n", 4, "vin a vin a vin", "phi1 phi1 phi1 phi1"),
+    Island("xsw1n", 2, "vin a vin", "phi1 phi1"),
     Island("xsw3n", 1, "out a", "phi3"),
     Island("xsw2n", 2, "a h a", "phi2 phi2"),
 ])
 SWITCH_P = Group("switch_p", "p", "vdd", islands=[
-    Island("xsw1p", 8, "vin a vin a vin a vin a vin", "phi1b " * 8),
+    Island("xsw1p", 2, "vin a vin", "phi1b phi1b"),
     Island("xsw3p", 1, "out a", "phi3b"),
     Island("xsw2p", 2, "a h a", "phi2b phi2b"),
 ])

@@ -161,9 +161,9 @@ N_SINKS = Group("n_sinks", "n", islands=[
     Island("xmnb", 1, "vss snh", "phi4"),
 ])
 # SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine.
-# SW1 is drawn with as few fingers as the band allows. The kit's 5 V models put a fixed GIDL
-# current on every finger whose gate is off across its a side, and 10 um fingers fall in a
-# narrower bin that leaks more per um. SW1 faces 3.75 V through the whole hold.
+# SW1 keeps to two fingers of 20 um or more, with a on the shared diffusion, because it stands
+# off 3.75 V through the hold. Fingers under 20 um fall in a bin of the kit's 5 V models with
+# about four times the GIDL per um, and ngspice's gmin adds about 5 pA on a for every finger.
 SWITCH_N = Group("switch_n", "n", islands=[
     Island("xsw1n", 2, "vin a vin", "phi1 phi1"),
     Island("xsw3n", 1, "out a", "phi3"),

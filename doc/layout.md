@@ -26,8 +26,8 @@ The h tracks of the two follower gate channels span both outer islands, so they 
 | 6 | N keep-alive | xmnkh, xmnkf: 2 x 1.34/4.5 each | A B B A with dummies, beside the P diodes they feed |
 | 7 | P pair | xmpph, xmppf: 2 x 11/5.5 each | A B B A with common source tp, dummies, vdd well |
 | 8 | N sinks | xmnsh, xmnsf: 2 x 6.7/4.5 each; xmnt 2 x 8.1/4.5; xmnb 0.42/1.5 | A B B A with dummies; tail and boost in the same ring |
-| switches | P switches | xsw1p 8 x 10/0.5, xsw3p 1/0.5, xsw2p 6/0.5 | vdd well, under the array, SW2 at the right end; SW3's out column leads down to the gate channel |
-| switches | N switches | xsw1n 4 x 10/0.5, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end; SW3's out column leads down to the gate channel |
+| switches | P switches | xsw1p 2 x 40/0.5, xsw3p 1/0.5, xsw2p 2 x 6/0.5 | vdd well, under the array, SW2 at the right end; SW3's out column leads down to the gate channel |
+| switches | N switches | xsw1n 2 x 20/0.5, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end; SW3's out column leads down to the gate channel |
 
 The h track of the switch band runs from the P group's SW2 to the spine, over the N group's SW1 and SW3. SW3's out columns therefore lead down to a track in the gate channel, which holds no h, and never pass under the h track.
 
@@ -49,32 +49,32 @@ The pattern is symmetric about the centre unit, so C1, C2 and the trim unit shar
 
 ## Wiring on the sensitive nets
 
-The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth is the committed layout, with fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section).
+The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth has fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section). The fifth is the committed layout, with SW1 in two fingers for each device (see the section on hold droop), which changes only a and h.
 
-| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | Committed (fF) | Target (fF) |
-|---|---|---|---|---|---|
-| a | 282.2 | 187.2 | 193.1 | 193.3 | 120 |
-| h | 295.5 | 214.2 | 193.1 | 195.2 | 120 |
-| fb | 84.5 | 35.0 | 25.8 | 25.2 | 60 |
-| sph | 255.1 | 117.6 | 98.1 | 97.8 | 40 |
-| spf | 227.5 | 112.9 | 98.7 | 96.4 | 40 |
-| snh | 143.6 | 47.1 | 44.3 | 43.8 | 40 |
-| snf | 133.4 | 48.9 | 43.1 | 40.6 | 40 |
-| dph | 103.7 | 45.2 | 44.8 | 44.7 | 40 |
-| dpf | 103.7 | 47.3 | 45.9 | 46.8 | 40 |
-| dnh | 76.7 | 35.4 | 34.7 | 34.7 | 40 |
-| dnf | 78.7 | 36.1 | 35.3 | 35.8 | 40 |
-| tn | 101.5 | 33.3 | 33.2 | 35.6 | 60 |
-| tp | 150.0 | 46.7 | 46.8 | 46.5 | 60 |
-| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 5.1, 1.2 | 60 |
-| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 7.4, 3.1 | 60 |
-| sph - spf | +27.6 | +4.7 | -0.6 | +1.5 | +-3 |
-| snh - snf | +10.2 | -1.9 | +1.3 | +3.2 | +-3 |
-| dph - dpf | 0.0 | -2.1 | -1.1 | -2.1 | +-3 |
-| dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | +-3 |
-| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2 |
+| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | fb over a plate (fF) | Two-finger SW1 (fF) | Target (fF) |
+|---|---|---|---|---|---|---|
+| a | 282.2 | 187.2 | 193.1 | 193.3 | 207.2 | 120 |
+| h | 295.5 | 214.2 | 193.1 | 195.2 | 201.9 | 120 |
+| fb | 84.5 | 35.0 | 25.8 | 25.2 | 25.2 | 60 |
+| sph | 255.1 | 117.6 | 98.1 | 97.8 | 97.8 | 40 |
+| spf | 227.5 | 112.9 | 98.7 | 96.4 | 96.4 | 40 |
+| snh | 143.6 | 47.1 | 44.3 | 43.8 | 43.8 | 40 |
+| snf | 133.4 | 48.9 | 43.1 | 40.6 | 40.6 | 40 |
+| dph | 103.7 | 45.2 | 44.8 | 44.7 | 44.7 | 40 |
+| dpf | 103.7 | 47.3 | 45.9 | 46.8 | 46.8 | 40 |
+| dnh | 76.7 | 35.4 | 34.7 | 34.7 | 34.7 | 40 |
+| dnf | 78.7 | 36.1 | 35.3 | 35.8 | 35.8 | 40 |
+| tn | 101.5 | 33.3 | 33.2 | 35.6 | 35.6 | 60 |
+| tp | 150.0 | 46.7 | 46.8 | 46.5 | 46.5 | 60 |
+| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 5.1, 1.2 | 5.1, 1.2 | 60 |
+| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 7.4, 3.1 | 7.4, 3.1 | 60 |
+| sph - spf | +27.6 | +4.7 | -0.6 | +1.5 | +1.5 | +-3 |
+| snh - snf | +10.2 | -1.9 | +1.3 | +3.2 | +3.2 | +-3 |
+| dph - dpf | 0.0 | -2.1 | -1.1 | -2.1 | -2.1 | +-3 |
+| dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | -1.1 | +-3 |
+| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2 |
 
-The targets met are fb, dnh, dnf, tn, tp, the pair outputs and three of the four twin differences. snh - snf moved from +1.3 to +3.2 fF in the last pass, mostly because snf lost 2.5 fF, and now misses its target by 0.2 fF. This was not traced to its shapes. a, h, the follower sources, the P follower drains and the worst coupling between the sides are still missed:
+The longer SW1 fingers added 13.9 fF to a (5.4 fF of it to h, 2.9 fF to vdd and 1.3 fF to vin) and 6.7 fF to h. The targets met are fb, dnh, dnf, tn, tp, the pair outputs and three of the four twin differences. snh - snf moved from +1.3 to +3.2 fF in the last pass, mostly because snf lost 2.5 fF, and now misses its target by 0.2 fF. This was not traced to its shapes. a, h, the follower sources, the P follower drains and the worst coupling between the sides are still missed:
 
 - Most of sph and spf is the P follower wells (74 fF of each net is to vss). Each net has two wells, since the followers are common-centroid with one well per island, and the extraction puts 0.12 fF/um2 on an n-well.
 - About 90 fF of a and of h is in the MIM array: the plate edges over the met3 strips, the vss strips between units, and the buses, which span the array. Cutting the met3 strips down to a pad under each unit took only 7 fF off each net and broke met3.3c, so the strips stay.
@@ -98,7 +98,7 @@ h floats from SW2 opening to the end of the copy, while the output slews from th
 
 The shapes were found with Magic's extraction of variants of the GDS, each with the shapes of one layer in one box removed, and with klayout.db Regions of the h and fb nets (overlaps, and shapes within Magic's 8 um coupling halo). Of the 0.098 fF left, about 0.036 fF (to fb and spf together) is the met4 strap that feeds h from the array, which passes within 8 um of the fb track and the left fb well. The rest was not traced further. The P followers' gate channel also lacked its vss shield track, because only tracks with pins were drawn, and its share was not measured on its own.
 
-The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.1 fF to snh and 2.0 fF to dnh) does no harm, because those nodes follow h itself. The 13.8 fF from a to h moves h by about 10 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
+The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.1 fF to snh and 2.0 fF to dnh) does no harm, because those nodes follow h itself. The 19.2 fF from a to h (13.8 fF before SW1 was redrawn in two fingers) moves h by about 14 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
 
 ## Balance of C1 against C2 and Cin
 
@@ -106,11 +106,11 @@ The balance row uses `benches/balance.sp` on the extracted core. The buffer runs
 
 | Corner | C1 at a (fF) | C2 + Cin at h (fF) | Balance |
 |---|---|---|---|
-| tt | 2325.4 | 2317.0 | +0.36 % |
-| ss_hot | 2609.7 | 2597.3 | +0.48 % |
-| ff_cold | 2060.5 | 2057.2 | +0.16 % |
+| tt | 2332.5 | 2323.7 | +0.38 % |
+| ss_hot | 2615.6 | 2604.0 | +0.44 % |
+| ff_cold | 2068.7 | 2063.9 | +0.23 % |
 
-The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit is therefore 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbs without a new trim.
+The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above.
 
 ## Channel on the drawn core
 
@@ -139,9 +139,40 @@ The uniform-field bench holds each level after the far level and after itself, a
 
 The row is met at all five corners, with the worst at ff_cold (+0.891 mV at 2.375 V). The held error itself (row uniform_error, +-5 mV) lies between -2.04 and +0.47 mV. The remaining history is largest at 2.375 V, the level whose far level is 4.25 V, and it is of the size that the same bench gives on the schematic (`--schematic`, run in the earlier pass and not repeated here, 0.94 mV at worst at ff_cold), so it does not come from the layout. It was not broken down further in this pass.
 
+## Hold droop on the drawn core
+
+The stretch rows hold_droop and hold_droop_high (at most 1 mV over 50 us at 85 C) hold one level with the clock stopped and the video at the other end of the range. Through the window SW2 is on, so a and h move together, and SW1 stands off 3.75 V between vin and a. The drawn-core figures come from `signoff sim signoff/jacaranda.toml droop --corner ff_hot` and `droop_high --corner ff_hot`, each as one ngspice process. The schematic figures are the same benches with `--schematic` in an earlier pass and were not repeated.
+
+| Layout | droop at ff_hot (0.5 V held) | droop_high at ff_hot (4.25 V held) |
+|---|---|---|
+| SW1 in 10 um fingers (4 N, 8 P) | 1.200 mV | 0.361 mV |
+| the same, SW1's twelve fingers swapped for the schematic's two lines | 0.390 mV | not run |
+| SW1 in two fingers (2 x 20 um N, 2 x 40 um P), committed | 0.467 mV | 0.329 mV |
+| schematic | 0.30 mV | 0.26 mV |
+
+The swapped line comes from a study configuration under `build/` that points acc_core at an edited copy of the extracted netlist (`netlist` key) and saves v(xdut.h) and v(xdut.xcore.a). In that run, and in the same configuration on the unedited netlist (1.197 mV), a and h drift up by the same amount as the column output, so the charge comes in on a.
+
+The leak is SW1's. `signoff sim study/study.toml sw1_leak --corner ff_hot` holds a at each droop bias with SW1 off and prints the current into a for the schematic's two lines and for the extracted fingers before and after. The `sw1_leak_gmin` bench is the same with ngspice's gmin taken from 1e-12 down to 1e-15 S.
+
+| SW1 as | Into a, 0.5 V held (pA) | Same, gmin 1e-15 S (pA) | Into a, 4.25 V held (pA) | Same, gmin 1e-15 S (pA) |
+|---|---|---|---|---|
+| schematic, one device each | +13.5 | +9.3 | -8.2 | -4.9 |
+| 4 N and 8 P fingers of 10 um | +81.2 | +45.2 | -11.8 | -2.8 |
+| 2 x 20 um N, 2 x 40 um P | +20.0 | +11.5 | -9.2 | -2.7 |
+
+The extra 67.7 pA over 50 us on the 4.65 pF of a and h (the balance table) comes to 0.73 mV, most of the 0.81 mV between the first two rows of the droop table. Two things made the 10 um fingers leak:
+
+- The kit's 5 V models are binned in width, and a 10 um finger falls in the 7 to 15 um bin, whose GIDL carries a width term. With the PMOS gate at vdd and a at 0.5 V, the eight P fingers put about four times as much GIDL current into a per um as one 80 um device (45.2 against 9.3 pA without gmin).
+- ngspice puts gmin across every junction, which adds about 5 pA for each P instance with a at 0.5 V and the well at vdd. Eight instances give about 36 pA. This is a property of the simulation and not of the silicon, but it is what the droop rows measure.
+
+Junction areas are not the cause. a already took the inner, shared diffusions of both devices (9.4 um2 of N and 18.8 um2 of P drain against 11.6 and 23.2 um2 in the schematic).
+
+SW1 is therefore drawn as two fingers for each device, with a on the shared diffusion in the middle, so every finger is in the widest bin and only two instances face a from each side. The band grew from 10 to 40 um in height within the column's existing outline (acc_core.area_um2 stays 50052). Of the 6.5 pA that remain over the schematic at 0.5 V, 4.3 pA go with gmin, and the rest was not broken down. The remaining 0.08 mV between the swapped netlist and the schematic lies elsewhere in the core and was not traced.
+
 ## Not done
 
-- Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c").
+- Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c"). The poly of SW1's 40 um fingers is contacted at one end only, and its resistance is not in the netlist.
+- The droop benches were not rerun at ss_hot after SW1 was redrawn.
 - Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
 - The array and the switches use about half of the column's height, which leaves about 125 x 100 um empty above and below them.
 - Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.

@@ -114,30 +114,30 @@ The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of 
 
 ## Channel on the drawn core
 
-With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot` on the committed layout, each as one ngspice process. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
+With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot`, each as one ngspice process. The first column is the committed layout, with SW1 in two fingers, and was run at tt only. The columns marked earlier are the layout before SW1 was redrawn. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
 
-| Level | Drawn core, tt | Schematic, tt | Drawn core, ss_hot | Schematic, ss_hot |
-|---|---|---|---|---|
-| 0.5 V | -1.23 mV | -0.88 mV | -1.69 mV | -1.15 mV |
-| 2.375 V | -0.26 mV | -0.03 mV | -1.02 mV | -0.48 mV |
-| 4.25 V | +0.19 mV | +0.33 mV | +0.33 mV | -1.34 mV |
-| drift at 0.5 V | -1.06 mV | -1.02 mV | -0.93 mV | -0.92 mV |
+| Level | Drawn core, tt | Earlier, tt | Schematic, tt | Earlier, ss_hot | Schematic, ss_hot |
+|---|---|---|---|---|---|
+| 0.5 V | -1.20 mV | -1.23 mV | -0.88 mV | -1.69 mV | -1.15 mV |
+| 2.375 V | -0.26 mV | -0.26 mV | -0.03 mV | -1.02 mV | -0.48 mV |
+| 4.25 V | +0.25 mV | +0.19 mV | +0.33 mV | +0.33 mV | -1.34 mV |
+| drift at 0.5 V | -1.02 mV | -1.06 mV | -1.02 mV | -0.93 mV | -0.92 mV |
 
-The drawn core meets the 5 mV rows at both corners, with 3.31 mV of margin at ss_hot. The drift at 0.5 V is now within 0.04 mV of the schematic's at tt and 0.01 mV at ss_hot, against 1.8 mV and 1.6 mV more before the fb crossing and the tails were moved. ff_cold and the other corners were not run on the drawn core.
+The drawn core meets the 5 mV rows at tt, and the earlier layout met them at ss_hot with 3.31 mV of margin. The drift at 0.5 V now equals the schematic's at tt, against 1.8 mV more before the fb crossing and the tails were moved. The larger a to h coupling of the two-finger SW1 left no trace in the drift. ss_hot was not rerun on the committed layout, and ff_cold and the other corners were not run on the drawn core.
 
 ## Uniform field on the drawn core
 
-The uniform-field bench holds each level after the far level and after itself, and the row uniform_history (within +-1 mV) takes the difference. The runs were `signoff sim signoff/jacaranda.toml uniform --corner CORNER` on the committed layout, one ngspice process each. The earlier column is the same bench on the layout with h and fb on their own spans, which was not rerun.
+The uniform-field bench holds each level after the far level and after itself, and the row uniform_history (within +-1 mV) takes the difference. The runs were `signoff sim signoff/jacaranda.toml uniform --corner CORNER`, one ngspice process each. The ff_cold row is the committed layout, with SW1 in two fingers, and the other rows are the layout just before it, which was not rerun at those corners. The earlier column is the same bench on the layout with h and fb on their own spans, which was not rerun.
 
 | Corner | History at 0.5 V | At 4.25 V | At 2.375 V | Earlier layout, range |
 |---|---|---|---|---|
 | tt | +0.445 mV | -0.023 mV | +0.697 mV | -1.14 to +1.53 mV |
 | ss_cold | +0.505 mV | +0.041 mV | +0.509 mV | -0.94 to +1.45 mV |
 | ss_hot | -0.060 mV | +0.152 mV | +0.379 mV | -0.86 to +0.91 mV |
-| ff_cold | +0.699 mV | -0.069 mV | +0.891 mV | -1.30 to +1.91 mV |
+| ff_cold | +0.694 mV | -0.069 mV | +0.891 mV | -1.30 to +1.91 mV |
 | ff_hot | -0.033 mV | -0.259 mV | +0.583 mV | -1.54 to +1.21 mV |
 
-The row is met at all five corners, with the worst at ff_cold (+0.891 mV at 2.375 V). The held error itself (row uniform_error, +-5 mV) lies between -2.04 and +0.47 mV. The remaining history is largest at 2.375 V, the level whose far level is 4.25 V, and it is of the size that the same bench gives on the schematic (`--schematic`, run in the earlier pass and not repeated here, 0.94 mV at worst at ff_cold), so it does not come from the layout. It was not broken down further in this pass.
+The row is met at all five corners, with the worst at ff_cold (+0.891 mV at 2.375 V). The held error itself (row uniform_error, +-5 mV) lies between -2.04 and +0.47 mV, and between -0.98 and +0.09 mV at ff_cold on the committed layout. At ff_cold the redrawn SW1 moved the history by 0.005 mV at most. The remaining history is largest at 2.375 V, the level whose far level is 4.25 V, and it is of the size that the same bench gives on the schematic (`--schematic`, run in the earlier pass and not repeated here, 0.94 mV at worst at ff_cold), so it does not come from the layout. It was not broken down further in this pass.
 
 ## Hold droop on the drawn core
 
@@ -174,7 +174,7 @@ SW1 is therefore drawn as two fingers for each device, with a on the shared diff
 - Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c"). The poly of SW1's 40 um fingers is contacted at one end only, and its resistance is not in the netlist.
 - The droop benches were not rerun at ss_hot after SW1 was redrawn.
 - Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
-- The array and the switches use about half of the column's height, which leaves about 125 x 100 um empty above and below them.
+- The array and the switches leave much of the height beside the column empty, above the array and below the switches.
 - Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.
 - `signoff run signoff/jacaranda.toml` was not repeated on this layout. Its uniform and channel rows were run one corner at a time with `signoff sim`, as given above.
 - buf_output, bias_mirror and the phase generator are not drawn, so the balance bench simulates them from their schematics.

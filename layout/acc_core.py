@@ -162,8 +162,8 @@ N_SINKS = Group("n_sinks", "n", islands=[
 ])
 # SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine.
 # SW1 keeps to two fingers of 20 um or more, with a on the shared diffusion, because it stands
-# off 3.75 V through the hold. Fingers under 20 um fall in a bin of the kit's 5 V models with
-# about four times the GIDL per um, and ngspice's gmin adds about 5 pA on a for every finger.
+# off 3.75 V through the hold. Fingers under 20 um fall in bins of the kit's 5 V models whose
+# GIDL has a width term, and ngspice's gmin adds about 5 pA on a for every finger.
 SWITCH_N = Group("switch_n", "n", islands=[
     Island("xsw1n", 2, "vin a vin", "phi1 phi1"),
     Island("xsw3n", 1, "out a", "phi3"),

@@ -162,12 +162,12 @@ The leak is SW1's. `signoff sim study/study.toml sw1_leak --corner ff_hot` holds
 
 The extra 67.7 pA over 50 us on the 4.65 pF of a and h (the balance table) comes to 0.73 mV, most of the 0.81 mV between the first two rows of the droop table. Two things made the 10 um fingers leak:
 
-- The kit's 5 V models are binned in width, and a 10 um finger falls in the 7 to 15 um bin, whose GIDL carries a width term. With the PMOS gate at vdd and a at 0.5 V, the eight P fingers put about four times as much GIDL current into a per um as one 80 um device (45.2 against 9.3 pA without gmin).
+- The kit's 5 V models are binned in width, and a 10 um finger falls in the 7 to 15 um bin, whose GIDL carries a width term. With the PMOS gate at vdd and a at 0.5 V, the 10 um fingers put 45.2 pA into a without gmin, almost five times the 9.3 pA of the schematic's devices of the same total width.
 - ngspice puts gmin across every junction, which adds about 5 pA for each P instance with a at 0.5 V and the well at vdd. Eight instances give about 36 pA. This is a property of the simulation and not of the silicon, but it is what the droop rows measure.
 
 Junction areas are not the cause. a already took the inner, shared diffusions of both devices (9.4 um2 of N and 18.8 um2 of P drain against 11.6 and 23.2 um2 in the schematic).
 
-SW1 is therefore drawn as two fingers for each device, with a on the shared diffusion in the middle, so every finger is in the widest bin and only two instances face a from each side. The band grew from 10 to 40 um in height within the column's existing outline (acc_core.area_um2 stays 50052). Of the 6.5 pA that remain over the schematic at 0.5 V, 4.3 pA go with gmin, and the rest was not broken down. The remaining 0.08 mV between the swapped netlist and the schematic lies elsewhere in the core and was not traced.
+SW1 is therefore drawn as two fingers for each device, with a on the shared diffusion in the middle, so every finger is in the widest bin and each device has only two instances on a. The band grew from 10 to 40 um in height within the column's existing outline (acc_core.area_um2 stays 50052). Of the 6.5 pA that remain over the schematic at 0.5 V, 4.3 pA go with gmin, and the rest was not broken down. The remaining 0.08 mV between the swapped netlist and the schematic lies elsewhere in the core and was not traced.
 
 ## Not done
 

@@ -141,14 +141,14 @@ The row is met at all five corners, with the worst at ff_cold (+0.891 mV at 2.37
 
 ## Hold droop on the drawn core
 
-The stretch rows hold_droop and hold_droop_high (at most 1 mV over 50 us at 85 C) hold one level with the clock stopped and the video at the other end of the range. Through the window SW2 is on, so a and h move together, and SW1 stands off 3.75 V between vin and a. The drawn-core figures come from `signoff sim signoff/jacaranda.toml droop --corner ff_hot` and `droop_high --corner ff_hot`, each as one ngspice process. The schematic figures are the same benches with `--schematic` in an earlier pass and were not repeated.
+The stretch rows hold_droop and hold_droop_high (at most 1 mV over 50 us at 85 C) hold one level with the clock stopped and the video at the other end of the range. Through the window SW2 is on, so a and h move together, and SW1 stands off 3.75 V between vin and a. The drawn-core figures come from `signoff sim signoff/jacaranda.toml droop --corner CORNER` and `droop_high --corner CORNER`, each as one ngspice process. droop holds 0.5 V with the video at 4.25 V, and droop_high the reverse. The schematic figures are the same benches with `--schematic` in an earlier pass and were not repeated.
 
-| Layout | droop at ff_hot (0.5 V held) | droop_high at ff_hot (4.25 V held) |
-|---|---|---|
-| SW1 in 10 um fingers (4 N, 8 P) | 1.200 mV | 0.361 mV |
-| the same, SW1's twelve fingers swapped for the schematic's two lines | 0.390 mV | not run |
-| SW1 in two fingers (2 x 20 um N, 2 x 40 um P), committed | 0.467 mV | 0.329 mV |
-| schematic | 0.30 mV | 0.26 mV |
+| Layout | droop, ff_hot | droop_high, ff_hot | droop, ss_hot | droop_high, ss_hot |
+|---|---|---|---|---|
+| SW1 in 10 um fingers (4 N, 8 P) | 1.200 mV | 0.361 mV | 0.463 mV | 0.344 mV |
+| the same, SW1's twelve fingers swapped for the schematic's two lines | 0.390 mV | not run | not run | not run |
+| SW1 in two fingers (2 x 20 um N, 2 x 40 um P), committed | 0.467 mV | 0.329 mV | 0.214 mV | 0.292 mV |
+| schematic | 0.30 mV | 0.26 mV | 0.09 mV | not run here |
 
 The swapped line comes from a study configuration under `build/` that points acc_core at an edited copy of the extracted netlist (`netlist` key) and saves v(xdut.h) and v(xdut.xcore.a). In that run, and in the same configuration on the unedited netlist (1.197 mV), a and h drift up by the same amount as the column output, so the charge comes in on a.
 
@@ -172,7 +172,7 @@ SW1 is therefore drawn as two fingers for each device, with a on the shared diff
 ## Not done
 
 - Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c"). The poly of SW1's 40 um fingers is contacted at one end only, and its resistance is not in the netlist.
-- The droop benches were not rerun at ss_hot after SW1 was redrawn.
+- SW1's N fingers are exactly 20 um wide, the edge between two width bins of the model. Which bin ngspice takes there was not checked.
 - Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
 - The array and the switches leave much of the height beside the column empty, above the array and below the switches.
 - Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.

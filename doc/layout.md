@@ -150,7 +150,7 @@ The stretch rows hold_droop and hold_droop_high (at most 1 mV over 50 us at 85 C
 | SW1 in two fingers (2 x 20 um N, 2 x 40 um P), committed | 0.467 mV | 0.329 mV | 0.214 mV | 0.292 mV |
 | schematic | 0.30 mV | 0.26 mV | 0.09 mV | not run here |
 
-The swapped line comes from a study configuration under `build/` that points acc_core at an edited copy of the extracted netlist (`netlist` key) and saves v(xdut.h) and v(xdut.xcore.a). In that run, and in the same configuration on the unedited netlist (1.197 mV), a and h drift up by the same amount as the column output, so the charge comes in on a.
+The swapped line comes from a study configuration under `build/` that points acc_core at an edited copy of the extracted netlist (`netlist` key) and saves v(xdut.h) and v(xdut.xcore.a). In that run, and in the same configuration on the unedited netlist (1.197 mV), a and h drift up together with the column output, and swapping SW1 alone takes 0.81 mV off the drift.
 
 The leak is SW1's. `signoff sim study/study.toml sw1_leak --corner ff_hot` holds a at each droop bias with SW1 off and prints the current into a for the schematic's two lines and for the extracted fingers before and after. The `sw1_leak_gmin` bench is the same with ngspice's gmin taken from 1e-12 down to 1e-15 S.
 

@@ -19,7 +19,7 @@ xmnpf in2 spf tn vss sky130_fd_pr__nfet_g5v0d10v5 w=7.75 l=7.75 ad=2.248 as=2.24
 xmnt tn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16.2 l=4.5 ad=4.698 as=4.698 pd=32.98 ps=32.98 $ 6 uA tail
 
 * P PAIR
-xmpph ip1 snh tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=5.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 121 um2, bulk on tail for headroom at 4.25 V
+xmpph ip1 snh tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=5.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 121 um2 for 12 mV um matching, bulk on vdd
 xmppf ip2 snf tp vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=5.5 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matched to xmpph
 xmpt tp pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40.5 l=9 ad=11.74 as=11.74 pd=81.58 ps=81.58 $ 6 uA tail
 

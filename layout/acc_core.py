@@ -113,12 +113,14 @@ P_KEEP = Group("p_keep", "p", "vdd", islands=[
     dummy("xmpkh", 2, "vdd"),
 ])
 # Each follower island sits in its own n-well on its source. An n-well loads its net with
-# 0.12 fF/um2, so the wells hold no dummies.
+# 0.12 fF/um2, so the dummies sit in wells of their own on vdd at the ends of the row.
 P_FOLLOWERS = Group("p_followers", "p", wells=[
+    ("vdd", [dummy("xmpfh", 6, "vdd")]),
     ("sph", [Island("xmpfh", 6, "sph dph sph dph", "h h h")]),
     ("spf", [Island("xmpff", 6, "spf dpf spf dpf", "fb fb fb")]),
     ("spf", [Island("xmpff", 6, "dpf spf dpf spf", "fb fb fb")]),
     ("sph", [Island("xmpfh", 6, "dph sph dph sph", "h h h")]),
+    ("vdd", [dummy("xmpfh", 6, "vdd")]),
 ])
 # A dummy between the h and fb islands keeps the fb gates out of reach of the h gates.
 N_FOLLOWERS = Group("n_followers", "n", islands=[
@@ -358,16 +360,39 @@ def draw_group(canvas, group, x0):
     # one n-well for each island set, tied to its bulk, all in a p+ ring on vss
     start = x0 + 2 * RING + RING_MARGIN + WELL_MARGIN + 0.6
     x, well_boxes = start, []
-    for bulk, islands in group.wells:
+    for number, (bulk, islands) in enumerate(group.wells):
+        mark = len(canvas.pins)
         right, top = draw_islands(canvas, "p", islands, x)
         ring = draw_ring(canvas, "n", bulk, x - RING_MARGIN, bottom, right + RING_MARGIN, top + RING_MARGIN)
         well = (ring[0] - WELL_MARGIN, ring[1] - WELL_MARGIN, ring[2] + WELL_MARGIN, ring[3] + WELL_MARGIN)
         canvas.box("nwell", *well)
         well_boxes.append(well)
+        if bulk in SUPPLIES:
+            outer = number == len(group.wells) - 1
+            pins = canvas.pins[mark:]
+            del canvas.pins[mark:]
+            tie_dummy(canvas, bulk, ring, pins, outer)
         x = well[2] + WELL_ISLAND_GAP + WELL_MARGIN + RING + RING_MARGIN
     inner = (well_boxes[0][0] - 0.6, well_boxes[0][1] - 0.6,
              well_boxes[-1][2] + 0.6, max(box[3] for box in well_boxes) + 0.6)
     return draw_ring(canvas, "p", "vss", *inner)
+
+
+def tie_dummy(canvas, net, ring, pins, right):
+    """Ties a dummy well's columns and gates to its ring, and the ring to a tie point.
+
+    A dummy well at the end of a row leaves its net through the band body to the supply
+    vertical at the column edge, so the channels keep their tracks."""
+    for _, x, y, direction in pins:
+        end = ring[3] if direction > 0 else ring[1]
+        canvas.box("li", x - CUT / 2, min(y, end), x + CUT / 2, max(y, end))
+        canvas.box("met1", x - LINE / 2, min(y, end), x + LINE / 2, max(y, end))
+    x = ring[2] - RING / 2 if right else ring[0] + RING / 2
+    y = (ring[1] + ring[3]) / 2
+    canvas.square("mcon", x, y, CUT)
+    canvas.square("met1", x, y, 0.32)
+    canvas.square("via1", x, y, 0.15)
+    canvas.pin(net, x, y, 0)
 
 
 # BANDS AND CHANNELS
@@ -408,6 +433,7 @@ class Router:
         self.channels = 0
         self.joints = {}      # net -> [y] where the vertical must reach beyond its tracks
         self.free = set()     # channels whose tracks join no vertical
+        self.ties = []        # (net, x, y) joined on met2 to the nearer supply vertical
 
     def add_channel(self, pins, tracks, supply=None):
         self.channels += 1
@@ -462,6 +488,12 @@ class Router:
                 canvas.square("met3", x, y, 0.4)
             if net in PORTS and net not in SUPPLIES:
                 canvas.label("met2_label", net, (left + right) / 2, y)
+
+        for net, x, y in self.ties:
+            edge = supply_x[net] if x > 0 else -supply_x[net]
+            canvas.box("met2", min(x, edge) - 0.3, y - TRACK / 2, max(x, edge) + 0.3, y + TRACK / 2)
+            canvas.square("via2", edge, y, 0.2)
+            canvas.square("met3", edge, y, 0.4)
 
         for net, ys in self.joints.items():
             low, high = reach.get(net, (ys[0], ys[0]))
@@ -524,6 +556,7 @@ def place(canvas, cell, box, pins, top, flip, router, h_first, left=None, supply
     transform = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(-snap(centre), shift))
     canvas.top.insert(db.DCellInstArray(cell.cell_index(), transform))
     shifted = lambda items: [(n, x, y + shift, d) for n, x, y, d in items]  # noqa: E731
+    router.ties += [(net, x, y) for net, x, y, d in shifted(moved) if d == 0]
     upper = router.add_channel(shifted(up), {net: band_high + shift + y for net, y in above.items()}, supply)
     lower = router.add_channel(shifted(down), {net: band_low + shift + y for net, y in below.items()}, supply)
     body = (band_low + shift, band_high + shift)

@@ -20,7 +20,7 @@ The h tracks of the two follower gate channels span both outer islands, so they 
 | 2 | N pair | xmnph, xmnpf: 2 x 3.875/7.75 each | A B B A on one diffusion with common source tn, a dummy at each end |
 | 3 | N diodes | xmndh, xmndf: 2 x 5/2 each; xmngp 5/2 | A B B A with dummies |
 | 3 | P keep-alive | xmpkh, xmpkf: 2 x 3.375/9 each | A B B A with dummies, vdd well, beside the N diodes they feed |
-| 4 | P followers | xmpfh, xmpff: 6 x 10/2 each | four n-wells A B B A, each on its source (sph or spf) with an n+ ring and three fingers, one p+ ring on vss around all |
+| 4 | P followers | xmpfh, xmpff: 6 x 10/2 each; a 10/2 dummy at each end | four n-wells A B B A, each on its source (sph or spf) with an n+ ring and three fingers, and a dummy well on vdd with an n+ ring and one finger at each end, one p+ ring on vss around all |
 | 5 | N followers | xmnfh, xmnff: 4 x 7.5/2 each | A B B A, a dummy at each end and one between each h island and the fb islands |
 | 6 | P diodes | xmpdh, xmpdf: 2 x 10/2 each; xmpgn 10/2 | A B B A with dummies, vdd well |
 | 6 | N keep-alive | xmnkh, xmnkf: 2 x 1.34/4.5 each | A B B A with dummies, beside the P diodes they feed |
@@ -31,7 +31,7 @@ The h tracks of the two follower gate channels span both outer islands, so they 
 
 The h track of the switch band runs from the P group's SW2 to the spine, over the N group's SW1 and SW3. SW3's out columns therefore lead down to a track in the gate channel, which holds no h, and never pass under the h track.
 
-The finger widths of every device add up to its W in the cell files exactly. Dummies have gate, source and drain on one net (vss in NMOS groups, the well's net in PMOS groups), so LVS drops them. The P pair's bulk is vdd, as in the netlist. The P follower wells hold no dummy fingers, because an n-well loads its net with 0.12 fF/um2 in the extraction.
+The finger widths of every device add up to its W in the cell files exactly. Dummies have gate, source and drain on one net (vss in NMOS groups, the well's net in PMOS groups), so LVS drops them. The P pair's bulk is vdd, as in the netlist. The P follower wells hold no dummy fingers, because an n-well loads its net with 0.12 fF/um2 in the extraction. Their dummies stand instead in two small wells on vdd at the ends of the row, 3 um from the outer follower wells, as the follower wells are from each other. Each dummy's gate, source and drain are tied to its ring on li and met1, and the ring reaches the vdd vertical at the column edge on a met2 strap across the band body, so the channels of band 4 keep their tracks and shields.
 
 The script keeps W and L of every device in one size table, and the islands split W into fingers, so a size change is one line of that table.
 
@@ -49,30 +49,32 @@ The pattern is symmetric about the centre unit, so C1, C2 and the trim unit shar
 
 ## Wiring on the sensitive nets
 
-The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth has fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section). The fifth is the committed layout, with SW1 in two fingers for each device (see the section on hold droop), which changes only a and h.
+The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth has fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section). The fifth has SW1 in two fingers for each device (see the section on hold droop), which changes only a and h. The sixth is the committed layout, with the P follower dummies in their own vdd wells.
 
-| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | fb over a plate (fF) | Two-finger SW1 (fF) | Target (fF) |
-|---|---|---|---|---|---|---|
-| a | 282.2 | 187.2 | 193.1 | 193.3 | 207.2 | 120 |
-| h | 295.5 | 214.2 | 193.1 | 195.2 | 201.9 | 120 |
-| fb | 84.5 | 35.0 | 25.8 | 25.2 | 25.2 | 60 |
-| sph | 255.1 | 117.6 | 98.1 | 97.8 | 97.8 | 40 |
-| spf | 227.5 | 112.9 | 98.7 | 96.4 | 96.4 | 40 |
-| snh | 143.6 | 47.1 | 44.3 | 43.8 | 43.8 | 40 |
-| snf | 133.4 | 48.9 | 43.1 | 40.6 | 40.6 | 40 |
-| dph | 103.7 | 45.2 | 44.8 | 44.7 | 44.7 | 40 |
-| dpf | 103.7 | 47.3 | 45.9 | 46.8 | 46.8 | 40 |
-| dnh | 76.7 | 35.4 | 34.7 | 34.7 | 34.7 | 40 |
-| dnf | 78.7 | 36.1 | 35.3 | 35.8 | 35.8 | 40 |
-| tn | 101.5 | 33.3 | 33.2 | 35.6 | 35.6 | 60 |
-| tp | 150.0 | 46.7 | 46.8 | 46.5 | 46.5 | 60 |
-| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 5.1, 1.2 | 5.1, 1.2 | 60 |
-| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 7.4, 3.1 | 7.4, 3.1 | 60 |
-| sph - spf | +27.6 | +4.7 | -0.6 | +1.5 | +1.5 | +-3 |
-| snh - snf | +10.2 | -1.9 | +1.3 | +3.2 | +3.2 | +-3 |
-| dph - dpf | 0.0 | -2.1 | -1.1 | -2.1 | -2.1 | +-3 |
-| dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | -1.1 | +-3 |
-| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2 |
+| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | fb over a plate (fF) | Two-finger SW1 (fF) | Follower dummies (fF) | Target (fF) |
+|---|---|---|---|---|---|---|---|
+| a | 282.2 | 187.2 | 193.1 | 193.3 | 207.2 | 207.2 | 120 |
+| h | 295.5 | 214.2 | 193.1 | 195.2 | 201.9 | 202.0 | 120 |
+| fb | 84.5 | 35.0 | 25.8 | 25.2 | 25.2 | 25.2 | 60 |
+| sph | 255.1 | 117.6 | 98.1 | 97.8 | 97.8 | 97.7 | 40 |
+| spf | 227.5 | 112.9 | 98.7 | 96.4 | 96.4 | 96.4 | 40 |
+| snh | 143.6 | 47.1 | 44.3 | 43.8 | 43.8 | 43.8 | 40 |
+| snf | 133.4 | 48.9 | 43.1 | 40.6 | 40.6 | 40.6 | 40 |
+| dph | 103.7 | 45.2 | 44.8 | 44.7 | 44.7 | 44.7 | 40 |
+| dpf | 103.7 | 47.3 | 45.9 | 46.8 | 46.8 | 46.8 | 40 |
+| dnh | 76.7 | 35.4 | 34.7 | 34.7 | 34.7 | 34.7 | 40 |
+| dnf | 78.7 | 36.1 | 35.3 | 35.8 | 35.8 | 35.8 | 40 |
+| tn | 101.5 | 33.3 | 33.2 | 35.6 | 35.6 | 35.7 | 60 |
+| tp | 150.0 | 46.7 | 46.8 | 46.5 | 46.5 | 46.9 | 60 |
+| in1, in2 | 43.6, 38.9 | 5.2, 1.3 | 5.2, 1.3 | 5.1, 1.2 | 5.1, 1.2 | 5.1, 1.2 | 60 |
+| ip1, ip2 | 46.1, 41.4 | 7.5, 3.3 | 7.5, 3.3 | 7.4, 3.1 | 7.4, 3.1 | 7.4, 3.1 | 60 |
+| sph - spf | +27.6 | +4.7 | -0.6 | +1.5 | +1.5 | +1.3 | +-3 |
+| snh - snf | +10.2 | -1.9 | +1.3 | +3.2 | +3.2 | +3.2 | +-3 |
+| dph - dpf | 0.0 | -2.1 | -1.1 | -2.1 | -2.1 | -2.1 | +-3 |
+| dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | -1.1 | -1.1 | +-3 |
+| worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2 |
+
+The follower dummies left fb and spf unchanged to within 1 aF. sph lost 0.15 fF (0.62 fF less to vss and 0.47 fF more to vdd), which takes sph - spf from +1.5 to +1.3 fF. h gained 0.008 fF, which the table rounds from 201.9 to 202.0 fF. Its capacitance to vdd grew by 0.038 fF and its capacitance to vss fell by 0.030 fF, and both are quiet supplies while h floats. A trial with 6 um instead of 3 um between the dummy wells and the outer follower wells still gave h 0.007 fF more, so the gap was left at 3 um. tp gained 0.34 fF and tn 0.09 fF, and neither was traced to its shapes.
 
 The longer SW1 fingers added 13.9 fF to a (5.4 fF of it to h, 2.9 fF to vdd and 1.3 fF to vin) and 6.7 fF to h. The targets met are fb, dnh, dnf, tn, tp, the pair outputs and three of the four twin differences. snh - snf moved from +1.3 to +3.2 fF in the last pass, mostly because snf lost 2.5 fF, and now misses its target by 0.2 fF. This was not traced to its shapes. a, h, the follower sources, the P follower drains and the worst coupling between the sides are still missed:
 
@@ -83,7 +85,7 @@ The longer SW1 fingers added 13.9 fF to a (5.4 fF of it to h, 2.9 fF to vdd and 
 
 ### Coupling onto h
 
-h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb, the fb-side follower nodes, the tails and out move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The table gives what is left in the two later layouts (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between h and the net in `build/extracted/acc_core.spice`). A blank is a pair that the extraction does not report.
+h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb, the fb-side follower nodes, the tails and out move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The table gives what is left in the two later layouts (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between h and the net in `build/extracted/acc_core.spice`). The committed column was extracted again with the P follower dummies in place, and no figure in it moved. A blank is a pair that the extraction does not report.
 
 | Net | Own h and fb spans (fF) | Committed (fF) | Where it was |
 |---|---|---|---|
@@ -110,20 +112,20 @@ The balance row uses `benches/balance.sp` on the extracted core. The buffer runs
 | ss_hot | 2615.6 | 2604.0 | +0.44 % |
 | ff_cold | 2068.7 | 2063.9 | +0.23 % |
 
-The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above.
+The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above. The P follower dummies moved none of its figures at the precision shown, so the trim was kept.
 
 ## Channel on the drawn core
 
-With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot`, each as one ngspice process. The first column is the committed layout, with SW1 in two fingers, and was run at tt only. The columns marked earlier are the layout before SW1 was redrawn. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
+With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot`, each as one ngspice process. The first column is the committed layout, with the P follower dummies, and the second the layout before them, with SW1 in two fingers. Both were run at tt only. The columns marked earlier are the layout before SW1 was redrawn. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
 
-| Level | Drawn core, tt | Earlier, tt | Schematic, tt | Earlier, ss_hot | Schematic, ss_hot |
-|---|---|---|---|---|---|
-| 0.5 V | -1.20 mV | -1.23 mV | -0.88 mV | -1.69 mV | -1.15 mV |
-| 2.375 V | -0.26 mV | -0.26 mV | -0.03 mV | -1.02 mV | -0.48 mV |
-| 4.25 V | +0.25 mV | +0.19 mV | +0.33 mV | +0.33 mV | -1.34 mV |
-| drift at 0.5 V | -1.02 mV | -1.06 mV | -1.02 mV | -0.93 mV | -0.92 mV |
+| Level | Drawn core, tt | Two-finger SW1, tt | Earlier, tt | Schematic, tt | Earlier, ss_hot | Schematic, ss_hot |
+|---|---|---|---|---|---|---|
+| 0.5 V | -1.20 mV | -1.20 mV | -1.23 mV | -0.88 mV | -1.69 mV | -1.15 mV |
+| 2.375 V | -0.26 mV | -0.26 mV | -0.26 mV | -0.03 mV | -1.02 mV | -0.48 mV |
+| 4.25 V | +0.25 mV | +0.25 mV | +0.19 mV | +0.33 mV | +0.33 mV | -1.34 mV |
+| drift at 0.5 V | -1.01 mV | -1.02 mV | -1.06 mV | -1.02 mV | -0.93 mV | -0.92 mV |
 
-The drawn core meets the 5 mV rows at tt, and the earlier layout met them at ss_hot with 3.31 mV of margin. The drift at 0.5 V now equals the schematic's at tt, against 1.8 mV more before the fb crossing and the tails were moved. The larger a to h coupling of the two-finger SW1 left no trace in the drift. ss_hot was not rerun on the committed layout, and ff_cold and the other corners were not run on the drawn core.
+The drawn core meets the 5 mV rows at tt, and the earlier layout met them at ss_hot with 3.31 mV of margin. The drift at 0.5 V is within 0.01 mV of the schematic's at tt, against 1.8 mV more before the fb crossing and the tails were moved. The larger a to h coupling of the two-finger SW1 left no trace in the drift. The follower dummies moved the held errors by 3 uV at most (+0.247, -1.195 and -0.258 mV at 4.25, 0.5 and 2.375 V, against +0.248, -1.197 and -0.261 mV before). ss_hot was not rerun on the committed layout, and ff_cold and the other corners were not run on the drawn core.
 
 ## Uniform field on the drawn core
 
@@ -176,5 +178,6 @@ SW1 is therefore drawn as two fingers for each device, with a on the shared diff
 - Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
 - The array and the switches leave much of the height beside the column empty, above the array and below the switches.
 - Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.
+- The uniform-field, droop and droop_high benches were not rerun with the P follower dummies. Their figures for the committed layout come from the layout just before the dummies were added.
 - `signoff run signoff/jacaranda.toml` was not repeated on this layout. Its uniform and channel rows were run one corner at a time with `signoff sim`, as given above.
 - buf_output, bias_mirror and the phase generator are not drawn, so the balance bench simulates them from their schematics.

@@ -14,22 +14,24 @@ strong cross-coupled PMOS), and the second the slowest fast corner for the buffe
 
 ## Results
 
-Run: `make crossings` on the schematic of commit ebd97d5 (before the follower keep-alive, the
-fold resizing and the drawn core). Every bench ran and every row that the locked limits hold
-was met.
+Run: `make crossings` at commit c8dfe50, with acc_core simulated from its extracted netlist as in
+the project's configuration (the P followers' end dummies, added after it, moved the channel at
+tt by at most 0.003 mV). Every bench ran and every row that the locked limits hold was met.
 
 | Block | Bench | Figure | ss_cold_high | ff_hot_low | Limit |
 |---|---|---|---|---|---|
-| buffer | stability | phase margin, column load, worst level | 61.1 deg | 62.9 deg | at least 55 deg |
-| buffer | stability | phase margin, 1 pF, worst level | 69.2 deg | 72.5 deg | at least 55 deg |
-| sample_net | track | tracking bandwidth at h | 119.7 MHz | 76.0 MHz | at least 40 MHz (stretch) |
-| level_shift, phase_drv | phase_gen_dev | phi1 on and off delay from s1 | 0.67 and 0.63 ns | 0.63 and 0.63 ns | none |
-| level_shift, phase_drv | phase_gen_dev | skew of phi1b against phi1, on and off | -0.09 and -0.005 ns | -0.09 and -0.02 ns | none |
-| level_shift, phase_drv | phase_gen_dev | phi1 fall and phi1b rise, 10 to 90 % | 0.24 and 0.23 ns | 0.32 and 0.29 ns | 0.4 ns (charge split) |
+| buffer | stability | phase margin, column load, worst of twelve levels | 61.3 deg | 64.0 deg | at least 55 deg |
+| buffer | stability | phase margin, 1 pF, worst of twelve levels | 69.0 deg | 73.1 deg | at least 55 deg |
+| sample_net | track | tracking bandwidth at h | 113.3 MHz | 75.1 MHz | at least 40 MHz (stretch) |
+| level_shift, phase_drv | phase_gen_dev | phi1 on and off delay from s1 | 0.69 and 0.66 ns | 0.66 and 0.66 ns | none |
+| level_shift, phase_drv | phase_gen_dev | skew of phi1b against phi1, on and off | -0.08 and +0.002 ns | -0.08 and -0.01 ns | none |
+| level_shift, phase_drv | phase_gen_dev | phi1 fall and phi1b rise, 10 to 90 % | 0.27 and 0.26 ns | 0.37 and 0.33 ns | 0.4 ns (charge split) |
 | sequencer, phases | reset | SW2 and SW3 on together | 0 ns | 0 ns | 0 ns |
-| sequencer, phases | reset | held error of the line after reset | -0.01 mV | -0.43 mV | within 5 mV |
-| channel | channel | worst held error of three lines | -0.26 mV | -1.76 mV | within 5 mV |
+| sequencer, phases | reset | held error of the line after reset | +0.18 mV | -0.82 mV | within 5 mV |
+| channel | channel | worst held error of three lines | -0.86 mV | -1.74 mV | within 5 mV |
 
 No block stopped working or missed a row, so no crossed case was added to the project's
-configuration. `make crossing-ls` covers the level shifter alone at ss, -40 C, 5.25 V and 1.6 V
-with its current ratio (4.07).
+configuration. The first run, on the schematic at commit ebd97d5 before the keep-alive, the fold
+resizing and the drawn core, met every row too (worst channel error -1.76 mV at ff_hot_low).
+`make crossing-ls` covers the level shifter alone at ss, -40 C, 5.25 V and 1.6 V with its current
+ratio (4.07).

@@ -236,9 +236,9 @@ short simulations where reading was not enough.
      - The charge-split rerun, the layout note's device table and balance, and the crossed-corner
        results predated the 12 um PMOS and the drawn core.
      - low
-     - Charge split rerun with the 12 um PMOS; layout note updated. The crossed corners keep
-       the figures of the commit they name.
-     - ``python3 tools/charge_split.py --wn 8 --wp 12 --rsource 240``
+     - Charge split rerun with the 12 um PMOS; layout note updated; crossed corners rerun on
+       the drawn core.
+     - ``python3 tools/charge_split.py --wn 8 --wp 12 --rsource 240``; ``make crossings``
 
 Review of the power bench's window
 ----------------------------------

@@ -66,10 +66,24 @@ that what failed is on the pending list.
     make channel-typical     # main job: whole channel at tt, held error at three levels, doc/plots/channel_line.png
     bash .ci/run             # the tests: builds everything, runs signoff on each configuration, the project's own tests
 
-Other targets: `make charge-split` (SW2's design basis, `doc/charge_split.md`), `make crossing-ls`
-(level shifter at ss, -40 C, 5.25 V, 1.6 V), `make residues` (held-error ledger at
-`RESIDUE_CORNER`, ss_hot by default, the corner of the worst held error), `make offset-shares` (the buffer alone at 2.375 V, each device group's share of its offset sigma,
-`doc/offset_shares.md`), `make test` (Icarus sequencer test and Python tests).
+    signoff run signoff/acc_core.toml   # the drawn core alone: DRC, LVS, extraction, balance row, layout fault
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws acc_core (`layout/acc_core.py`) into `build/layout/acc_core.gds`; part of `make all` |
+| `make layout-plot` | `doc/plots/acc_core_layout.png` from that GDS |
+| `make residues` | held-error ledger of the channel bench at `RESIDUE_CORNER` (ss_hot by default) |
+| `make history-probe` | what moves under the floating h on a uniform field, at `HISTORY_CORNER` |
+| `make offset-shares` | the buffer alone at 2.375 V, each device group's share of its offset sigma (`doc/offset_shares.md`) |
+| `make crossings` | each block's shortest bench at the two crossed corners (`doc/crossings.md`) |
+| `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
+| `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |
+| `make test` | Icarus sequencer test and Python tests |
+
+Study decks that these targets and the failure notes name are configured in `study/`, outside
+`signoff/`, so CI does not run them.
 
 ## CPU time per bench
 

@@ -25,26 +25,46 @@ The blocks, ports and budgets are in `doc/architecture.md`; the design-review ta
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from one CI run, `bash
-.ci/run` on a fresh clone of commit d021974, which runs `signoff run signoff/jacaranda.toml`
-(verdict SIGNOFF OPEN, the open rows being those in `signoff/pending`). None comes from an
-extracted layout or the model. Margin is the distance from the worst figure to the limit.
+The figures come from one CI run, `bash .ci/run` on a fresh clone of commit 5c93c4c, which runs
+`signoff run` on `signoff/acc_core.toml` (SIGNOFF PASS) and on `signoff/jacaranda.toml`
+(SIGNOFF OPEN, the open rows being those in `signoff/pending`). acc_core, the sampling network
+with the buffer's input stage, is simulated from its drawn and extracted netlist (capacitance
+only) in every bench. buf_output, bias_mirror, the phase generator and the sequencer's kit cells
+are simulated from their schematics with estimated wire loads. No figure comes from the model.
+Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| function_typical | within 5 mV | -0.642 mV | tt | 4.36 mV |
-| function_corners | within 5 mV | -3.197 mV | ss_hot | 1.80 mV |
-| held_error_0v5 | within 5 mV | -1.001 mV | ss_hot | 4.00 mV |
-| held_error_2v375 | within 5 mV | -0.548 mV | ss_hot | 4.45 mV |
-| held_error_4v25 | within 5 mV | -3.197 mV | ss_hot | 1.80 mV |
-| inl | at most 5.6 mV | 1.705 mV | ss_hot | 3.90 mV |
-| settling | at most 5 us | 0.190 us | ff_hot | 4.81 us |
-| phase_margin_column | at least 55 deg | 57.8 deg | ff_hot | 2.8 deg |
-| phase_margin_1pf | at least 55 deg | 68.6 deg | ff_cold | 13.6 deg |
-| offset_sigma | at most 4 mV | 4.323 mV, unmet | tt, 30 samples | -0.32 mV |
-| power | at most 1 mW | 0.644 mW | tt | 0.356 mW |
-| tracking_bw (stretch) | at least 40 MHz | 69.3 MHz | ss_hot | 29.3 MHz |
-| hold_droop (stretch) | at most 1 mV | 0.300 mV | ff_hot | 0.70 mV |
+| function_typical | within 5 mV | -1.195 mV | tt | 3.80 mV |
+| function_corners | within 5 mV | -1.654 mV | ss_hot | 3.35 mV |
+| held_error_0v5 | within 5 mV | -1.654 mV | ss_hot | 3.35 mV |
+| held_error_2v375 | within 5 mV | -1.015 mV | ss_hot | 3.99 mV |
+| held_error_4v25 | within 5 mV | -0.861 mV | ff_hot | 4.14 mV |
+| inl | at most 5.6 mV | 1.649 mV | ss_hot | 3.95 mV |
+| offset_sigma | at most 4 mV | 3.244 mV | tt, 30 samples | 0.76 mV |
+| settling | at most 5 us | 0.187 us | ss_hot | 4.81 us |
+| phase_margin_column | at least 55 deg | 58.6 deg | ff_hot | 3.6 deg |
+| phase_margin_1pf | at least 55 deg | 68.8 deg | ff_cold | 13.8 deg |
+| power | at most 1 mW | 0.693 mW | tt | 0.307 mW |
+| tracking_bw (stretch) | at least 40 MHz | 68.6 MHz | ss_hot | 28.6 MHz |
+| hold_droop (stretch) | at most 1 mV | 0.467 mV | ff_hot | 0.53 mV |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Corner | Margin |
+|---|---|---|---|---|
+| uniform_error (uniform field, each level after the far level and after itself) | within 5 mV | -1.995 mV | ss_hot | 3.00 mV |
+| uniform_history (held after itself minus after the far level) | within 1 mV | +0.892 mV | ff_cold | 0.11 mV |
+| reset_overlap (SW2 and SW3 on together, reset in step 4) | 0 ns | 0 ns | all | 0 |
+| reset_next_line (held error of the line after that reset) | within 5 mV | -1.015 mV | ss_hot | 3.99 mV |
+| hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.330 mV | ff_hot | 0.67 mV |
+| balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.445 % | ss_hot | 0.56 % |
+
+The drawn core passes DRC (KLayout and Magic) and LVS (53 devices and 20 ports match), and its
+layout fault (a C1 unit left off its bus) is caught by LVS. Its floorplan, wiring and coupling
+are in `doc/layout.md`.
+
+![acc_core layout](doc/plots/acc_core_layout.png)
 
 The power figure is for the highest-power line, a 3.75 V pixel after a 0.5 V line, 20 us long,
 with the sequencer as kit cells. The bench simulates 4.7 us from e0 and counts the rest of the line
@@ -52,8 +72,8 @@ at its periodic hold power (`doc/architecture.md`, "Change from the reviewed pla
 bench's window").
 
 Unmet rows and parts not built yet are listed in `signoff/pending`, which CI prints. The held
-error's shares at every corner are in `doc/architecture.md` (section "Why it works, and what is
-left") and the buffer's offset shares in `doc/offset_shares.md`.
+error's shares are in `doc/architecture.md` (section "Why it works, and what is left") and in the
+design review's ledger on the drawn core, and the buffer's offset shares in `doc/offset_shares.md`.
 
 ## Sign-off
 
@@ -93,17 +113,22 @@ with up to eight runs sharing the machine, so it is close to the run's CPU time 
 
 | Bench | Runs | Time per run | Bench total |
 |---|---|---|---|
-| channel | 5 corners, 4 lines each | 160 to 170 s | 818 s |
-| levels | 5 corners | 365 to 385 s | 1872 s |
-| offset | 30 samples at tt | 43 to 47 s | 1332 s |
-| settle | 5 corners | 154 to 165 s | 803 s |
-| stability | 5 corners | 2 to 3 s | 13 s |
-| power | tt | 806 s | 806 s |
-| track | 5 corners | 1 to 2 s | 10 s |
-| droop | ss_hot, ff_hot | 206 to 214 s | 420 s |
-| fault (channel at tt, SW2 gate patch) | 1 | 97 s | 97 s |
+| channel | 5 corners, 4 lines each | 147 to 172 s | 796 s |
+| levels | 5 corners | 362 to 386 s | 1895 s |
+| offset | 30 samples at tt | 41 to 63 s | 1465 s |
+| settle | 5 corners | 172 to 187 s | 876 s |
+| stability | 5 corners, 12 levels | 13 to 16 s | 73 s |
+| power | tt | 957 s | 957 s |
+| track | 5 corners | 2 s | 9 s |
+| droop | ss_hot, ff_hot | 316 to 333 s | 649 s |
+| droop_high | ss_hot, ff_hot | 334 to 353 s | 687 s |
+| uniform | 5 corners, 7 lines each | 277 to 299 s | 1445 s |
+| reset | 5 corners, 3 lines each | 125 to 138 s | 671 s |
+| fault (channel at tt, SW2 gate patch) | 1 | 194 s | 194 s |
+| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 22 s |
 
-The whole of `.ci/run` took 24.2 min of wall time and 90.5 CPU minutes (user). A channel line
-takes 40 s in that run. Alone on the machine the channel bench at ss_hot takes about 22 s a line
-(plain ngspice on the CI run's deck, 26.4 CPU seconds for power-up and the first line), so the
-half-minute aim for a line holds only when the machine is not shared by eight simulations.
+The whole of `.ci/run` took 28.9 min of wall time and 159.8 CPU minutes (user), inside the
+30-minute aim with about a minute to spare; the power bench (957 s) is the longest single run.
+The benches add up to about 160 CPU minutes, so a 2-core machine needs about 80 minutes for them,
+inside CI's 120-minute limit. Each run is slower here than alone on the machine (a channel line
+takes about 25 s alone and 40 s with eight runs sharing the cores).

@@ -130,5 +130,5 @@ with up to eight runs sharing the machine, so it is close to the run's CPU time 
 The whole of `.ci/run` took 28.9 min of wall time and 159.8 CPU minutes (user), inside the
 30-minute aim with about a minute to spare; the power bench (957 s) is the longest single run.
 The benches add up to about 160 CPU minutes, so a 2-core machine needs about 80 minutes for them,
-inside CI's 120-minute limit. Each run is slower here than alone on the machine (a channel line
-takes about 25 s alone and 40 s with eight runs sharing the cores).
+inside CI's 120-minute limit. A channel line takes about 40 s in this run, with eight runs
+sharing the cores.

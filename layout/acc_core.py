@@ -83,11 +83,18 @@ def dummy(device, fingers, net):
     return Island(device, fingers, f"{net} {net}", net)
 
 
+def abba(device_a, device_b, rail, net_a, net_b, gate_a, gate_b):
+    """A B B A in two-finger islands on a common rail: A's halves at the ends, B whole in the middle."""
+    return [
+        Island(device_a, 2, f"{rail} {net_a}", gate_a),
+        Island(device_b, 2, f"{net_b} {rail} {net_b}", f"{gate_b} {gate_b}"),
+        Island(device_a, 2, f"{net_a} {rail}", gate_a),
+    ]
+
+
 P_SOURCES = Group("p_sources", "p", "vdd", islands=[
     dummy("xmpsh", 2, "vdd"),
-    Island("xmpsh", 2, "vdd sph", "pb"),
-    Island("xmpsf", 2, "spf vdd spf", "pb pb"),
-    Island("xmpsh", 2, "sph vdd", "pb"),
+    *abba("xmpsh", "xmpsf", "vdd", "sph", "spf", "pb", "pb"),
     dummy("xmpsh", 2, "vdd"),
     Island("xmpt", 3, "vdd tp vdd tp", "pb pb pb"),
     Island("xmpb", 1, "vdd sph", "phi4b"),
@@ -99,17 +106,13 @@ N_PAIR = Group("n_pair", "n", islands=[
 ])
 N_DIODES = Group("n_diodes", "n", islands=[
     dummy("xmndh", 2, "vss"),
-    Island("xmndh", 2, "vss dph", "dph"),
-    Island("xmndf", 2, "dpf vss dpf", "dpf dpf"),
-    Island("xmndh", 2, "dph vss", "dph"),
+    *abba("xmndh", "xmndf", "vss", "dph", "dpf", "dph", "dpf"),
     dummy("xmndh", 2, "vss"),
     Island("xmngp", 1, "vss tp", "dpf"),
 ])
 P_KEEP = Group("p_keep", "p", "vdd", islands=[
     dummy("xmpkh", 2, "vdd"),
-    Island("xmpkh", 2, "vdd dph", "pb"),
-    Island("xmpkf", 2, "dpf vdd dpf", "pb pb"),
-    Island("xmpkh", 2, "dph vdd", "pb"),
+    *abba("xmpkh", "xmpkf", "vdd", "dph", "dpf", "pb", "pb"),
     dummy("xmpkh", 2, "vdd"),
 ])
 # Each follower island sits in its own n-well on its source. An n-well loads its net with
@@ -135,17 +138,13 @@ N_FOLLOWERS = Group("n_followers", "n", islands=[
 ])
 P_DIODES = Group("p_diodes", "p", "vdd", islands=[
     dummy("xmpdh", 2, "vdd"),
-    Island("xmpdh", 2, "vdd dnh", "dnh"),
-    Island("xmpdf", 2, "dnf vdd dnf", "dnf dnf"),
-    Island("xmpdh", 2, "dnh vdd", "dnh"),
+    *abba("xmpdh", "xmpdf", "vdd", "dnh", "dnf", "dnh", "dnf"),
     dummy("xmpdh", 2, "vdd"),
     Island("xmpgn", 1, "vdd tn", "dnf"),
 ])
 N_KEEP = Group("n_keep", "n", islands=[
     dummy("xmnkh", 2, "vss"),
-    Island("xmnkh", 2, "vss dnh", "nb"),
-    Island("xmnkf", 2, "dnf vss dnf", "nb nb"),
-    Island("xmnkh", 2, "dnh vss", "nb"),
+    *abba("xmnkh", "xmnkf", "vss", "dnh", "dnf", "nb", "nb"),
     dummy("xmnkh", 2, "vss"),
 ])
 P_PAIR = Group("p_pair", "p", "vdd", islands=[
@@ -155,9 +154,7 @@ P_PAIR = Group("p_pair", "p", "vdd", islands=[
 ])
 N_SINKS = Group("n_sinks", "n", islands=[
     dummy("xmnsh", 2, "vss"),
-    Island("xmnsh", 2, "vss snh", "nb"),
-    Island("xmnsf", 2, "snf vss snf", "nb nb"),
-    Island("xmnsh", 2, "snh vss", "nb"),
+    *abba("xmnsh", "xmnsf", "vss", "snh", "snf", "nb", "nb"),
     dummy("xmnsh", 2, "vss"),
     Island("xmnt", 2, "vss tn vss", "nb nb"),
     Island("xmnb", 1, "vss snh", "phi4"),

@@ -137,3 +137,27 @@ def test_post_without_data_exits_nonzero(tmp_path):
                             text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "settle_us" not in result.stdout
+
+
+def test_run_report_hands_the_file_to_the_report():
+    seen = []
+    measure.run_report(seen.append, ["tool.py", "a.dat"], "FILE")
+    assert seen == ["a.dat"]
+
+
+def test_run_report_without_a_file_exits_with_usage():
+    with pytest.raises(SystemExit) as stop:
+        measure.run_report(lambda path: None, ["tool.py"], "FILE")
+    assert "usage: tool.py FILE" in str(stop.value.code)
+
+
+def test_run_report_on_a_garbled_file_exits_nonzero(tmp_path):
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("not a number\n")
+
+    def report(path):
+        measure.read_table(path, 3)
+
+    with pytest.raises(SystemExit) as stop:
+        measure.run_report(report, ["tool.py", str(garbled)], "FILE")
+    assert str(stop.value.code).startswith("tool: ")

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from measure import MeasureError, crossings, read_table  # noqa: E402
+from measure import MeasureError, crossings, read_table, run_report  # noqa: E402
 
 # The uniform-field study deck's measured lines, in order, and its saved waveforms.
 LEVELS = (0.5, 0.5, 4.25, 4.25, 2.375, 2.375)
@@ -73,9 +73,4 @@ def report(path, first_e0=7.49e-6, period=6e-6):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: follower_probe.py UNIFORM_PROBE_DAT")
-    try:
-        report(sys.argv[1])
-    except MeasureError as error:
-        sys.exit(f"follower_probe: {error}")
+    run_report(report, sys.argv, "UNIFORM_PROBE_DAT")

@@ -98,6 +98,17 @@ def settle_time(time, wave, start, stop, tolerance, window):
     return float(t[last + 1] - start), final
 
 
+def run_report(report, argv, usage):
+    """Command line of a one-file report: exits with its usage or its measurement error."""
+    name = os.path.basename(argv[0])
+    if len(argv) != 2:
+        sys.exit(f"usage: {name} {usage}")
+    try:
+        report(argv[1])
+    except MeasureError as error:
+        sys.exit(f"{os.path.splitext(name)[0]}: {error}")
+
+
 # BENCH POST-PROCESSING
 
 def run_dir():

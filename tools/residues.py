@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from measure import MeasureError, crossings, read_table  # noqa: E402
+from measure import MeasureError, crossings, read_table, run_report  # noqa: E402
 
 # The channel bench's measured lines, in order, and the share of C1 in C1 + C2'.
 LEVELS = (4.25, 0.5, 2.375)
@@ -106,9 +106,4 @@ def report(path, first_e0=7.49e-6, period=6e-6):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: residues.py CHANNEL_DAT")
-    try:
-        report(sys.argv[1])
-    except MeasureError as error:
-        sys.exit(f"residues: {error}")
+    run_report(report, sys.argv, "CHANNEL_DAT")

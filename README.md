@@ -127,8 +127,9 @@ with up to eight runs sharing the machine, so it is close to the run's CPU time 
 | fault (channel at tt, SW2 gate patch) | 1 | 194 s | 194 s |
 | acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 22 s |
 
-The whole of `.ci/run` took 28.9 min of wall time and 159.8 CPU minutes (user), inside the
-30-minute aim with about a minute to spare; the power bench (957 s) is the longest single run.
+The whole of `.ci/run` took 28.9 min of wall time and 159.8 CPU minutes (user). A second
+fresh-clone run of commit 366ed24, whose drawing is the same, took 33.3 min and 186.9 CPU minutes,
+so the 30-minute aim is not met reliably. The power bench (957 s) is the longest single run.
 The benches add up to about 160 CPU minutes, so a 2-core machine needs about 80 minutes for them,
 inside CI's 120-minute limit. A channel line takes about 40 s in this run, with eight runs
 sharing the cores.

@@ -25,7 +25,11 @@ rvid vid_src vin 200
 xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel
 xcol near far 0 column_load
 
-.tran 1n {te+5.9u}
+* The solver's step is at most 5 ns; without the fourth argument ngspice holds it to the 1 ns
+* print step. Error control at reltol sets the step wherever anything moves: against 1 ns, held
+* levels moved by at most 2 uV, droop not at all and settling by 1 ns, and runs took 20 to 30 %
+* less time (README, "CPU time per bench").
+.tran 1n {te+5.9u} 0 5n
 .control
 set num_threads=1
 save v(far)

@@ -31,7 +31,11 @@ xcol near far 0 column_load
 
 * Output starts at the first e0, so that reset's drain count at power-up, which closes SW2 near
 * 1.44 us, is not taken for a line's step 6.
-.tran 1n {e0c+9.9u} {e0a}
+* The solver's step is at most 5 ns; without the fourth argument ngspice holds it to the 1 ns
+* print step. Error control at reltol sets the step wherever anything moves: against 1 ns, held
+* levels moved by at most 2 uV, droop not at all and settling by 1 ns, and runs took 20 to 30 %
+* less time (README, "CPU time per bench").
+.tran 1n {e0c+9.9u} {e0a} 5n
 .control
 set num_threads=1
 save v(far) v(xdut.phi2)

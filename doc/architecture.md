@@ -301,6 +301,16 @@ study bench `power_line` in `study/study.toml` simulates the whole line at relto
 the composition and the tolerance together (see the failure note on the power bench's time).
 The window was 4.5 us until step 6 moved 0.2 us later with the 60-edge drain count.
 
+The bench also runs with ngspice's device bypass and the KLU solver. Between clock edges most of
+the sequencer's transistors see no change in their terminal voltages, and bypass skips
+re-evaluating them; KLU factors the 7765-equation matrix faster than the default solver. On the
+same window and circuit the figure went from 0.6926 mW (CI run of commit 366ed24, 1093 s under CI
+load) to 0.6910 mW (`signoff sim signoff/jacaranda.toml power --corner tt`, 483 s), 0.2 % lower,
+against a limit of 1 mW. Bypass is used for this average only: on the channel bench it moved held
+errors by up to 2 mV, so no other bench uses it. Without it the power run started about 12 minutes
+into sign-off, behind the benches that the locked row order puts first, and ended last, past CI's
+30-minute aim.
+
 ## Layout
 
 acc_core is drawn by one klayout.db script. C1 and C2 are a common-centroid array of equal MIM

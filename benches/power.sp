@@ -33,10 +33,10 @@ xcol near far 0 column_load
 * The kit cells cost about 100 CPU seconds a simulated microsecond even at this tolerance. A
 * 6 us line at reltol 1e-4 read 0.003 % lower and took half as long again. Bypass skips the
 * devices whose terminal voltages have not moved since the last iteration, which between clock
-* edges is most of the sequencer, and KLU factors the 7765-equation matrix. Together they take
-* the run from 1093 s to about 420 s; the same window and circuit read 0.6926 mW without them and
-* 0.6911 mW with them (0.2 % lower, README, "CPU time per bench"). Bypass is for this average
-* only: on the channel bench it moved the held error by 2 mV, so no other bench uses it.
+* edges is most of the sequencer, and KLU factors the 7765-equation matrix. In CI runs of the
+* same circuit they took the run from 1093 s to 514 s and the figure from 0.6926 to 0.6910 mW,
+* 0.2 % lower (README, "CPU time per bench"). Bypass is for this average only: on the channel
+* bench it moved the held error by 2 mV, so no other bench uses it.
 .option reltol=1e-3 klu bypass=1
 .tran 1n {te+tw}
 .control

@@ -25,7 +25,7 @@ The blocks, ports and budgets are in `doc/architecture.md`; the design-review ta
 
 ## Results
 
-The figures come from one CI run, `bash .ci/run` on a fresh clone of commit 5c93c4c, which runs
+The figures come from one CI run, `bash .ci/run` on a fresh clone of commit 2ae291a, which runs
 `signoff run` on `signoff/acc_core.toml` (SIGNOFF PASS) and on `signoff/jacaranda.toml`
 (SIGNOFF OPEN, the open rows being those in `signoff/pending`). acc_core, the sampling network
 with the buffer's input stage, is simulated from its drawn and extracted netlist (capacitance
@@ -35,17 +35,17 @@ Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| function_typical | within 5 mV | -1.195 mV | tt | 3.80 mV |
-| function_corners | within 5 mV | -1.654 mV | ss_hot | 3.35 mV |
-| held_error_0v5 | within 5 mV | -1.654 mV | ss_hot | 3.35 mV |
+| function_typical | within 5 mV | -1.194 mV | tt | 3.81 mV |
+| function_corners | within 5 mV | -1.653 mV | ss_hot | 3.35 mV |
+| held_error_0v5 | within 5 mV | -1.653 mV | ss_hot | 3.35 mV |
 | held_error_2v375 | within 5 mV | -1.015 mV | ss_hot | 3.99 mV |
 | held_error_4v25 | within 5 mV | -0.861 mV | ff_hot | 4.14 mV |
 | inl | at most 5.6 mV | 1.649 mV | ss_hot | 3.95 mV |
-| offset_sigma | at most 4 mV | 3.244 mV | tt, 30 samples | 0.76 mV |
+| offset_sigma | at most 4 mV | 3.245 mV | tt, 30 samples | 0.75 mV |
 | settling | at most 5 us | 0.187 us | ss_hot | 4.81 us |
 | phase_margin_column | at least 55 deg | 58.6 deg | ff_hot | 3.6 deg |
 | phase_margin_1pf | at least 55 deg | 68.8 deg | ff_cold | 13.8 deg |
-| power | at most 1 mW | 0.693 mW | tt | 0.307 mW |
+| power | at most 1 mW | 0.691 mW | tt | 0.309 mW |
 | tracking_bw (stretch) | at least 40 MHz | 68.6 MHz | ss_hot | 28.6 MHz |
 | hold_droop (stretch) | at most 1 mV | 0.467 mV | ff_hot | 0.53 mV |
 
@@ -54,9 +54,9 @@ The project's own rows, from the same run:
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
 | uniform_error (uniform field, each level after the far level and after itself) | within 5 mV | -1.995 mV | ss_hot | 3.00 mV |
-| uniform_history (held after itself minus after the far level) | within 1 mV | +0.892 mV | ff_cold | 0.11 mV |
+| uniform_history (held after itself minus after the far level) | within 1 mV | +0.894 mV | ff_cold | 0.11 mV |
 | reset_overlap (SW2 and SW3 on together, reset in step 4) | 0 ns | 0 ns | all | 0 |
-| reset_next_line (held error of the line after that reset) | within 5 mV | -1.015 mV | ss_hot | 3.99 mV |
+| reset_next_line (held error of the line after that reset) | within 5 mV | -1.014 mV | ss_hot | 3.99 mV |
 | hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.330 mV | ff_hot | 0.67 mV |
 | balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.445 % | ss_hot | 0.56 % |
 
@@ -113,23 +113,47 @@ with up to eight runs sharing the machine, so it is close to the run's CPU time 
 
 | Bench | Runs | Time per run | Bench total |
 |---|---|---|---|
-| channel | 5 corners, 4 lines each | 147 to 172 s | 796 s |
-| levels | 5 corners | 362 to 386 s | 1895 s |
-| offset | 30 samples at tt | 41 to 63 s | 1465 s |
-| settle | 5 corners | 172 to 187 s | 876 s |
-| stability | 5 corners, 12 levels | 13 to 16 s | 73 s |
-| power | tt | 957 s | 957 s |
+| channel | 5 corners, 4 lines each | 105 to 139 s | 627 s |
+| levels | 5 corners | 277 to 309 s | 1471 s |
+| offset | 30 samples at tt | 31 to 47 s | 1151 s |
+| settle | 5 corners | 134 to 154 s | 715 s |
+| stability | 5 corners, 12 levels | 15 to 18 s | 84 s |
+| power | tt | 514 s | 514 s |
 | track | 5 corners | 2 s | 9 s |
-| droop | ss_hot, ff_hot | 316 to 333 s | 649 s |
-| droop_high | ss_hot, ff_hot | 334 to 353 s | 687 s |
-| uniform | 5 corners, 7 lines each | 277 to 299 s | 1445 s |
-| reset | 5 corners, 3 lines each | 125 to 138 s | 671 s |
-| fault (channel at tt, SW2 gate patch) | 1 | 194 s | 194 s |
-| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 22 s |
+| droop | ss_hot, ff_hot | 198 to 214 s | 413 s |
+| droop_high | ss_hot, ff_hot | 237 to 245 s | 482 s |
+| uniform | 5 corners, 7 lines each | 222 to 242 s | 1171 s |
+| reset | 5 corners, 3 lines each | 82 to 92 s | 436 s |
+| fault (channel at tt, SW2 gate patch) | 1 | 98 s | 98 s |
+| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 23 s |
 
-The whole of `.ci/run` took 28.9 min of wall time and 159.8 CPU minutes (user). A second
-fresh-clone run of commit 366ed24, whose drawing is the same, took 33.3 min and 186.9 CPU minutes,
-so the 30-minute aim is not met reliably. The power bench (957 s) is the longest single run.
-The benches add up to about 160 CPU minutes, so a 2-core machine needs about 80 minutes for them,
-inside CI's 120-minute limit. A channel line takes about 40 s in this run, with eight runs
-sharing the cores.
+The whole of `.ci/run` took 18.0 min of wall time and 118.5 CPU minutes (user). Sign-off starts
+the runs in the locked order of the rows, so the power run, the longest single run, starts only
+after the channel, levels, offset, settle and stability runs have been handed out (7.3 min into
+the benches here) and ended at 15.9 min; the last run ended at 14.8 min, so the power run still
+sets the wall time. The benches add up to about 120 CPU minutes, so a 2-core machine needs
+about 60 minutes for them, inside CI's 120-minute limit.
+
+Two earlier fresh-clone runs of the same circuit took 28.9 min (commit 5c93c4c, 159.8 CPU minutes)
+and 33.3 min (commit 366ed24, 186.9 CPU minutes), the second past the 30-minute aim. Their benches
+held the solver's step to 1 ns, used the default sparse solver, and ran the power window without
+device bypass (957 and 1093 s). Copies of the run decks of the CI run of 366ed24 were rerun with
+plain ngspice and `rusage`, four at a time on 8 cores, with only the named setting changed. The
+channel's figures are its held errors at 4.25, 0.5 and 2.375 V.
+
+| Deck | Setting | Timepoints | Analysis time | Figure |
+|---|---|---|---|---|
+| channel, tt | as in CI then | 53 889 | 140 s | 0.247, -1.1951, -0.258 mV |
+| channel, tt | step at most 5 ns | 40 245 | 115 s | 0.247, -1.1942, -0.257 mV |
+| channel, tt | KLU | 53 891 | 133 s | 0.247, -1.1951, -0.258 mV |
+| channel, tt | device bypass | 60 092 | 123 s | -1.832, -1.0905, -0.465 mV (not used) |
+| levels, tt | as then / step at most 5 ns | 130 046 / 98 610 | 361 / 274 s | nine held levels within 2 uV |
+| uniform, tt | as then / step at most 5 ns | 91 685 / 69 184 | 252 / 200 s | six held errors within 1 uV |
+| settle, tt | as then / step at most 5 ns | 63 963 / 47 289 | 166 / 132 s | 0.1778 / 0.1786 us |
+| droop, ss_hot | as then / step at most 5 ns | 125 552 / 91 827 | 295 / 204 s | 0.2143 / 0.2143 mV |
+| power, first 1.2 us | as then / bypass and KLU | 2 761 / 2 761 | 108 / 71 s | |
+| power, whole window | bypass and KLU | 14 203 | 369 s (423 s with parsing) | 0.6911 mW, against 0.6926 mW in that CI run |
+
+Every bench now holds the step to at most 5 ns and runs KLU (`signoff/jacaranda.toml`); only the
+power bench uses bypass, whose 0.2 % on an average is far inside that row's margin
+(`doc/architecture.md`, "Change from the reviewed plan: the power bench's window").

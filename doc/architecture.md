@@ -305,11 +305,11 @@ The bench also runs with ngspice's device bypass and the KLU solver. Between clo
 the sequencer's transistors see no change in their terminal voltages, and bypass skips
 re-evaluating them; KLU factors the 7765-equation matrix faster than the default solver. On the
 same window and circuit the figure went from 0.6926 mW (CI run of commit 366ed24, 1093 s under CI
-load) to 0.6910 mW (`signoff sim signoff/jacaranda.toml power --corner tt`, 483 s), 0.2 % lower,
-against a limit of 1 mW. Bypass is used for this average only: on the channel bench it moved held
-errors by up to 2 mV, so no other bench uses it. Without it the power run started about 12 minutes
-into sign-off, behind the benches that the locked row order puts first, and ended last, past CI's
-30-minute aim.
+load) to 0.6910 mW (CI run of commit 2ae291a, 514 s), 0.2 % lower, against a limit of 1 mW.
+Bypass is used for this average only: on the channel bench it moved held errors by up to 2 mV, so
+no other bench uses it. The power run starts only once the runs of the rows that the locked order
+puts first have been handed out (11.7 minutes into the benches in the CI run of 366ed24, 7.3 in
+that of 2ae291a), so its length sets CI's wall time; without bypass that passed the 30-minute aim.
 
 ## Layout
 

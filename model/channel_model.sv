@@ -81,6 +81,14 @@ module channel_model #(
         return -1;
     endfunction
 
+    function automatic bit is_number_character(input string character);
+        string allowed;
+        allowed = "0123456789.eE+- \t\r\n";
+        for (int i = 0; i < allowed.len(); i++)
+            if (character == allowed.substr(i, i)) return 1'b1;
+        return 1'b0;
+    endfunction
+
     task automatic read_parameters(input string path);
         int    fd, got, line_number, index, k;
         string line, name, extra;
@@ -100,6 +108,9 @@ module channel_model #(
                           value[0], value[1], value[2], value[3], value[4],
                           value[5], value[6], value[7], value[8], extra);
             if (got <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+            for (k = line.len() - 1; k >= 0 && line.substr(k, k) != name.substr(name.len() - 1, name.len() - 1); k--)
+                if (!is_number_character(line.substr(k, k)))
+                    $fatal(1, "model: %s line %0d: '%s' in a number", path, line_number, line.substr(k, k));
             index = quantity_index(name);
             if (index < 0) $fatal(1, "model: %s line %0d: unknown quantity '%s'", path, line_number, name);
             if (seen[index]) $fatal(1, "model: %s line %0d: '%s' given twice", path, line_number, name);

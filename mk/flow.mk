@@ -1,0 +1,7 @@
+PYTHON ?= python3
+
+.PHONY: flow
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+flow:
+	$(PYTHON) tools/flow.py

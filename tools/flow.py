@@ -16,7 +16,7 @@ WORK = os.path.join(ROOT, "build", "flow")
 TOOLS = ("make", "yosys", "openroad", "klayout")
 FIGURES = ("drc_violations", "antenna_violations", "setup_slack_ns", "hold_slack_ns")
 
-# A slack this large is OpenSTA's infinity: no path was timed.
+# OpenSTA gives a slack near 1e39 ns where no path is timed.
 NO_PATH_NS = 1e6
 
 
@@ -134,6 +134,9 @@ def run_flow():
                     read_text(os.path.join(logs, "5_2_route.log")))
 
     # FINAL CHECKS, ONE CORNER A SESSION
+    # The slacks are timed here on 6_final.odb rather than taken from the flow's final report,
+    # which loads both corners in one session. Each session reads one Liberty view, the flow's
+    # extraction and the committed SDC with its 5 % derate.
     names = paths["CORNERS"].split()
     libraries = flow_variables([f"{name.upper()}_LIB_FILES" for name in names])
     corners = {}

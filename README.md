@@ -101,6 +101,7 @@ Other targets:
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |
 | `make test` | Icarus sequencer test and Python tests |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (`build/flow`), with the DRC, antenna and slack figures of the flow rows at the slow and fast corners; not part of `make all` |
 
 Study decks that these targets and the failure notes name are configured in `study/`, outside
 `signoff/`, so CI does not run them.

@@ -319,6 +319,82 @@ differential pairs are each drawn as common-centroid quads with dummies. The dra
 its layout key in `signoff/jacaranda.toml`, loses its estimated wire loads, and gets its own
 `signoff/acc_core.toml` of kind analog with one row on it alone.
 
+## Sequencer through the OpenROAD flow
+
+The sequencer RTL is taken through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd
+(sky130_fd_sc_hd), from synthesis to the routed and filled `6_final.odb`. `tools/flow.py` runs it
+with one core and its work area in `build/flow`, then times the routed design and prints the four
+figures of the flow rows. It is the command bench `flow` in `signoff/jacaranda.toml` and the target
+`make flow`, which is not part of `make all`. The flow's own `make lvs` fails as installed and is
+not run. Its configuration is in `flow/`:
+
+| File | Contents |
+|---|---|
+| `config.mk` | design, slang front end, corners, floorplan, repair margins, hooks |
+| `sequencer.sdc` | clock, derate, port budgets, drive and load |
+| `dff_map.v` | flip-flop mapping, so that s2n stays a falling-edge flip-flop |
+| `post_cts.tcl` | SDC read again once the tree is built, then timing repair |
+| `conb_padding.tcl` | one site of room on each side of conb_1, before each legalisation |
+| `final_checks.tcl` | antennas and slack of `6_final.odb` at one Liberty corner |
+
+The clock `clk` has a 20 ns period (50 MHz), with 0.2 ns of setup and 0.05 ns of hold
+uncertainty. Port budgets count from the mean clock arrival at the registers
+(`/opt/signoff/sdc.tcl`), so the flow's own repair after the tree is skipped and `post_cts.tcl`
+reads the SDC again before it repairs. Slot has 4.0 ns (late) and 0.2 ns (early) of input delay,
+and every output 4.0 ns and 0 ns of output delay into 20 fF, about one level shifter's pull-down
+gate and its wire. Blank and rst_n enter through two-flip-flop synchronisers, so they keep a
+one-period bound and no hold or removal check. Every input is driven by a buf_2.
+
+We run the flow at two Liberty corners, and it repairs at both with 0.1 ns of setup and hold
+margin:
+
+| Corner | Liberty view | Matches |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | ss_cold (vddl 1.6 V) |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff_cold (vddl 1.95 V) |
+
+The slow view is the cold one because at 1.6 V these cells are slower at -40 C than at 100 C.
+The SDC sets a 5 % derate on cell and net delays, early and late, so the flow repairs against the
+same derated timing that is reported.
+
+The figures come from `final_checks.tcl`, which `tools/flow.py` runs in one openroad session for
+each corner on `6_final.odb`. Each session reads one Liberty view, the flow's own OpenRCX
+extraction `6_final.spef` (one nominal RC corner) and the committed SDC, and fails the run if
+`check_setup` reports anything. The DRC count is the number of entries in the detailed router's
+final report, which must equal the last count in its log. The antenna figure is the number of
+violating nets from `check_antennas` on `6_final.odb`.
+
+Figures of `signoff sim signoff/jacaranda.toml flow` on commit e114b5a:
+
+| Figure | slow | fast | Row figure | Limit |
+|---|---|---|---|---|
+| Setup slack | 3.960 ns | 5.246 ns | 3.960 ns | at least 0 |
+| Hold slack | 0.177 ns | 0.099 ns | 0.099 ns | at least 0 |
+| Antenna violations (nets) | 0 | 0 | 0 | at most 0 |
+| Routing violations | | | 0 | at most 0 |
+
+The worst setup path runs from the falling-edge s2n flip-flop to its port, with half a period
+less the 4 ns budget. The worst hold checks are removal checks from reset_sync_n, at the fast
+corner. The die is 65.9 by 65.9 um at 30 % core utilisation, with 116 cells in the netlist,
+including the buffers that the flow puts on every port.
+
+`final_checks.tcl` was also run by hand on the same `6_final.odb`, with FINAL_LIBERTY set to other
+views. The 100 C views gave 4.096 ns of setup slack (ss_100C_1v60) and 0.116 ns of hold slack
+(ff_100C_1v95), both above the row figures. Without the derate lines in the SDC, the slow and
+fast corners gave 4.047 and 5.272 ns of setup slack and 0.261 and 0.125 ns of hold slack, so the
+derate is read and costs up to 84 ps of hold slack here.
+
+Left to `dfflibmap`, the flow's synthesis builds s2n from a rising-edge dfstp behind a clock
+inverter, one gate later than s2. `dff_map.v` maps it onto dfbbn with its reset held off, as
+`tools/synth_sequencer.tcl` does for the kit-cell netlist. Note that the flow rows do not judge the
+skew between the true and complementary outputs, which the phase generator's budget holds.
+
+That command took 257 s of wall time and 257 s of CPU time (user and system), with the flow on
+one core (NUM_CORES=1) and the final checks on one thread. The flow's steps took 205 s in all.
+The detailed router's pin access dominates, at 71 s of the global routing step (76 s) and 73 s
+of the detailed routing step (90 s); every other step took 6 s or less. In CI the run takes one
+of the eight workers for about four minutes, which has not yet been measured in a CI run.
+
 ## Risks
 
 - Phase margin with both a 1 pF and a 100 pF distributed load, inside the power budget.

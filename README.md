@@ -97,6 +97,7 @@ Other targets:
 | `make residues` | held-error ledger of the channel bench at `RESIDUE_CORNER` (ss_hot by default) |
 | `make history-probe` | what moves under the floating h on a uniform field, at `HISTORY_CORNER` |
 | `make offset-shares` | the buffer alone at 2.375 V, each device group's share of its offset sigma (`doc/offset_shares.md`) |
+| `make linearity` | the levels bench's block runs at every corner, then the model alone over 256 levels, into `build/linearity/` |
 | `make crossings` | each block's shortest bench at the two crossed corners (`doc/crossings.md`) |
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |

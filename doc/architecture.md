@@ -256,7 +256,7 @@ the range, so a late or early sample shows.
 | Bench | What it runs | Figures | Rows |
 |---|---|---|---|
 | channel | whole channel and logic, lines at 4.25, 0.5, 2.375 V, each after a far level | err_0v5_mv, err_2v375_mv, err_4v25_mv, error_mv | held_error_*, function_typical, function_corners |
-| levels | nine levels 0.5 to 4.25 V, in alternating order; later a command that also runs the block simulations and the SV model | inl_mv, agree_mv | inl, model_agreement |
+| levels | command (`tools/levels_bench.py`): nine levels 0.5 to 4.25 V in alternating order on the transistors, the three block runs of the model's parameters, and the model at the same nine levels | inl_mv, agree_mv | inl, model_agreement |
 | offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
 | stability | AC, loop broken at fb, input at twelve levels from 0.5 to 4.25 V, including both follower cut-offs; a level without a 0 dB crossing voids the run | pm_column_deg, pm_1pf_deg | phase_margin_* |
@@ -318,6 +318,48 @@ units with a ring of dummies, and Cin is made up by extra unit area on C1. The f
 differential pairs are each drawn as common-centroid quads with dummies. The drawn cell then gets
 its layout key in `signoff/jacaranda.toml`, loses its estimated wire loads, and gets its own
 `signoff/acc_core.toml` of kind analog with one row on it alone.
+
+## Real-number model
+
+`model/channel_model.sv` is a real-number SystemVerilog model of the channel, switched by the real
+`rtl/sequencer.sv`. Its input and output are real (vin in V, out at the far end of the column in
+V), and it steps its continuous part every 0.5 ns. It follows the ACC-SH sequence node by node:
+
+- SW1 and SW2 on: a and h relax to vin with the tracking time constant.
+- SW2 opens: h steps by SW2's pedestal. With SW1 still on, the rest of SW2's charge returns to the
+  source; with SW1 off (a reset) it stays on a.
+- SW3 on: a relaxes to out with the copy time constant. SW3 opens: a steps by SW3's charge over C1.
+- SW2 closes: charge sharing between C1 and C2' less the charge the channel takes back,
+
+      V = (C1 * V(a) + C2' * V(h) - Q2) / (C1 + C2')
+
+- The buffer drives out toward V(h) plus its DC error at that level, slew-limited, then first
+  order with the settling time constant.
+
+Every level-dependent quantity is a table at the nine levels, interpolated linearly. The
+parameters come from three block runs at the corner of the run, in `benches/blocks/`, each on the
+extracted core with the schematic buffer, bias and phase generator:
+
+| Parameter | Unit | Block run |
+|---|---|---|
+| c_a_f, c_h_f | F | hold: 1 nA at 100 kHz into a (every switch open) and into h (SW2 open), at each level |
+| vos_v | V | hold: the buffer's DC output minus its input into the column, at each level; it holds the offset and the finite gain |
+| tau_copy_s | s | hold: SW3's on-resistance at 2.375 V times c_a_f |
+| ped_h_v | V | switch: h at SW3's opening minus the pixel level, so the sample's own error and the drift of h during the copy are in it |
+| q3_c | C | switch: c_a_f times the move of a from SW3's opening to step 6 |
+| q2_c | C | switch: the charge that closing SW2 takes, from a at step 6 and h at SW3's opening, so the drift of h in the drain step is in it |
+| tau_track_s | s | switch: 63 % of the step from the held level to the pixel, from the video's mid-edge, at 2.375 V |
+| slew_v_per_s, tau_settle_s | V/s, s | output: 0.5 to 4.25 V and back on h, 20 to 80 % and 90 to 99 % at the far end; the slower edge is taken |
+
+The switch run drives the phase generator's kit buffers from sources with the sequencer's edge
+times (no sequencer), and takes each level after the held level and video of the line before it
+in the levels bench, so the model meets the same history. No parameter is read from a channel
+bench. The levels bench prints `agree_mv`, the largest difference between the model and the
+transistors over the nine levels. `make linearity` runs the same block runs at every corner and
+the model alone over 256 levels, into `build/linearity/`.
+
+The model does not hold the boost's effect on the follower as a quantity of its own, nor leakage
+over more than one line: both are in the switch run's pedestal and charge at its own timing.
 
 ## Sequencer through the OpenROAD flow
 

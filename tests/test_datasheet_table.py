@@ -49,3 +49,14 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(str(tmp_path / "values.csv"))
+
+
+def test_block_between_markers_is_replaced():
+    text = f"head\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\ntail\n"
+    result = datasheet_table.replace_block(text, "new\n")
+    assert result == f"head\n{datasheet_table.BEGIN}\nnew\n{datasheet_table.END}\ntail\n"
+
+
+def test_missing_markers_fail():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.replace_block("no markers\n", "new\n")

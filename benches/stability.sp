@@ -54,6 +54,13 @@ foreach level 0.5 0.75 1.0 1.25 1.5 2.375 3.1 3.35 3.6 3.85 4.05 4.25
   echo level $level V
   print gain_db
 
+  * Mid-scale loop gain for the datasheet's plot
+  if $level = 2.375
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_2v375.dat column_db column_deg one_db one_deg
+  end
+
   * A failed meas keeps its value from the previous level, so each crossover
   * starts from a sentinel
   let ugf_column_hz = -1

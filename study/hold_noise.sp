@@ -87,11 +87,15 @@ print far_total_uv
 destroy all
 
 * NOISE COPIED ONTO C1
-* Step 4's state, SW3 on. SW3's NMOS is fully on as well, so the noise at a is not read from
-* .noise. The buffer's noise at out is taken through the transfer from out to a instead, and
-* SW3's own sampled noise is kT/C1 in the estimate.
+* Step 4's state, SW3 on. SW3's NMOS is fully on as well, so the noise at a from .noise is
+* written for the record only. The buffer's noise at out is taken through the transfer from out
+* to a instead, and SW3's own sampled noise is kT/C1 in the estimate.
 alter vphi3 dc = $&supply
 alter vphi3b dc = 0
+noise v(xcore.a) vref dec 20 1 1g 1
+setplot noise1
+wrdata noise_copy_record.dat all
+destroy all
 ac dec 20 1 1g
 let copy_gain = mag(v(xcore.a)/v(out))
 wrdata copy_gain.dat copy_gain

@@ -110,6 +110,12 @@ def block_of(name):
     return {"xout": "buf_output", "xbias": "bias_mirror", "xcol": "column line"}.get(path[0], "bench")
 
 
+def named_power(frequency, totals, fragment):
+    """Band power of the generators whose names hold fragment, or None if there are none."""
+    powers = [band_power(frequency, density) for name, density in totals.items() if fragment in name]
+    return sum(powers) if powers else None
+
+
 def kt_over_c(temp_c, capacitance):
     return BOLTZMANN * (temp_c + 273.15) / capacitance
 
@@ -131,9 +137,17 @@ def estimate(run_dir, temp_c):
         raise MeasureError("noise_far.dat: no onoise_spectrum column")
     far_power = band_power(frequency, far["onoise_spectrum"])
     blocks = {}
+    generators = {}
     for name, density in device_totals(far).items():
         block = block_of(name)
-        blocks[block] = blocks.get(block, 0.0) + band_power(frequency, density)
+        generators[name] = band_power(frequency, density)
+        blocks[block] = blocks.get(block, 0.0) + generators[name]
+    low, high = BAND_HZ
+    bands = {
+        "below the band": band_power(frequency, far["onoise_spectrum"], frequency[0], low),
+        "up to 100 MHz": band_power(frequency, far["onoise_spectrum"], low, min(1e8, high)),
+        "up to 100 kHz": band_power(frequency, far["onoise_spectrum"], low, 1e5),
+    }
     if abs(sum(blocks.values()) - far_power) > 0.02 * far_power:
         raise MeasureError("noise_far.dat: the generators' powers do not add up to the total")
 
@@ -147,6 +161,13 @@ def estimate(run_dir, temp_c):
 
     hold_frequency, hold = read_columns(os.path.join(run_dir, "noise_hold_far.dat"))
     hold_power = band_power(hold_frequency, hold["onoise_spectrum"])
+    record_frequency, record = read_columns(os.path.join(run_dir, "noise_copy_record.dat"))
+    record_totals = device_totals(record)
+    records = {
+        "sw2n": named_power(hold_frequency, device_totals(hold), ".xsample.xsw2n."),
+        "sw2p": named_power(hold_frequency, device_totals(hold), ".xsample.xsw2p."),
+        "sw3": named_power(record_frequency, record_totals, ".xsample.xsw3"),
+    }
 
     terms = {
         "sw2_sample": kt_over_c(temp_c, c2),
@@ -155,7 +176,8 @@ def estimate(run_dir, temp_c):
         "buffer_hold": far_power,
     }
     return {"c2": c2, "c1": c1, "share": share, "terms": terms, "blocks": blocks,
-            "hold_sw2_on": hold_power}
+            "generators": generators, "bands": bands, "hold_sw2_on": hold_power,
+            "records": records, "kt_c1": kt_over_c(temp_c, c1)}
 
 
 def report(result):
@@ -166,9 +188,9 @@ def report(result):
     print(f"c1_share = {result['share']:.4f}")
     labels = {
         "sw2_sample": "kT/C2' frozen as SW2 opens",
-        "sw3_sample": "k^2 kT/C1' frozen as SW3 opens",
-        "buffer_copy": "k^2 times the buffer noise copied onto C1",
-        "buffer_hold": "buffer and column noise at the far end in the hold",
+        "sw3_sample": "k times the kT/C1' frozen as SW3 opens",
+        "buffer_copy": "k times the buffer noise copied onto C1, SW3 fully on",
+        "buffer_hold": "buffer, bias and column noise at the far end in the hold",
     }
     for key, power in terms.items():
         print(f"# {labels[key]}: {np.sqrt(power) * 1e6:.1f} uV rms, {100 * power / total:.1f} %")
@@ -176,7 +198,21 @@ def report(result):
     far = terms["buffer_hold"]
     for block, power in sorted(result["blocks"].items(), key=lambda item: -item[1]):
         print(f"# far end, {block}: {np.sqrt(power) * 1e6:.1f} uV rms, {100 * power / far:.1f} %")
+    for name, power in sorted(result["generators"].items(), key=lambda item: -item[1])[:6]:
+        print(f"# far end, generator {name}: {100 * power / far:.1f} %")
+    bands = result["bands"]
+    print(f"# far end below {BAND_HZ[0]:g} Hz, left out: {np.sqrt(bands['below the band']) * 1e6:.1f} uV rms")
+    print(f"# far end from {BAND_HZ[0]:g} Hz to 100 MHz: {np.sqrt(bands['up to 100 MHz']) * 1e6:.1f} uV rms; "
+          f"to 100 kHz: {100 * bands['up to 100 kHz'] / far:.1f} % of the power")
     print(f"# far end with SW2 on, kit noise as given: {np.sqrt(result['hold_sw2_on']) * 1e6:.1f} uV rms")
+    records = result["records"]
+    if records["sw2n"] is None or records["sw2p"] is None or records["sw3"] is None:
+        print("# the switches' own readings need the schematic's device names; not on this netlist")
+    else:
+        print(f"# record, hold with SW2 on, at the far end: SW2's NMOS {np.sqrt(records['sw2n']) * 1e6:.2f}"
+              f" uV rms, its PMOS {np.sqrt(records['sw2p']) * 1e6:.2f} uV rms")
+        print(f"# record, step 4, SW3's own noise at a: {np.sqrt(records['sw3']) * 1e6:.1f} uV rms "
+              f"against kT/C1' of {np.sqrt(result['kt_c1']) * 1e6:.1f} uV")
     floor = terms["sw2_sample"] + terms["sw3_sample"] + terms["buffer_hold"]
     print(f"noise_floor_uv_rms = {np.sqrt(floor) * 1e6:.2f}")
     print(f"noise_uv_rms = {np.sqrt(total) * 1e6:.2f}")

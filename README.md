@@ -100,6 +100,9 @@ Other targets:
 | `make crossings` | each block's shortest bench at the two crossed corners (`doc/crossings.md`) |
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |
+| `make supply-step` | held level against a 0.25 V vdd step in the hold, drawn core and schematic at tt and ss_hot, and its coupling paths (`doc/supply_and_noise.md`) |
+| `make noise-estimate` | noise of the held level, kT/C and `.noise` on the drawn core at tt and ss_hot (`doc/supply_and_noise.md`) |
+| `make datasheet` | datasheet plots in `doc/plots/` from a sign-off run's results, `DATASHEET_RESULTS` (`tools/plot_datasheet.py`) |
 | `make test` | Icarus sequencer test and Python tests |
 
 Study decks that these targets and the failure notes name are configured in `study/`, outside

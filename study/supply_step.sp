@@ -58,7 +58,8 @@ set wr_singlescale
 wrdata supply_step.dat v(far) v(near) v(vdd) v(xdut.h) v(xdut.xcore.a) v(xdut.phi1b) v(xdut.phi2) v(xdut.phi3b) v(xdut.pb)
 
 * LEVELS BEFORE AND AFTER EACH STEP
-* Each window ends 0.1 us before the next edge, as the channel bench reads its lines.
+* Each window ends 0.1 us before the next edge or the end of the run, as the channel bench
+* reads its lines. far_early checks that the level has settled after the up step.
 meas tran far_base avg v(far) from={e0b+5.6u} to={e0b+5.9u}
 meas tran far_up avg v(far) from={tup+1.6u} to={tup+1.9u}
 meas tran far_back avg v(far) from={tdown+1.6u} to={tdown+1.9u}
@@ -67,7 +68,6 @@ meas tran near_base avg v(near) from={e0b+5.6u} to={e0b+5.9u}
 meas tran near_up avg v(near) from={tup+1.6u} to={tup+1.9u}
 meas tran h_base avg v(xdut.h) from={e0b+5.6u} to={e0b+5.9u}
 meas tran h_up avg v(xdut.h) from={tup+1.6u} to={tup+1.9u}
-meas tran h_back avg v(xdut.h) from={tdown+1.6u} to={tdown+1.9u}
 meas tran a_base avg v(xdut.xcore.a) from={e0b+5.6u} to={e0b+5.9u}
 meas tran a_up avg v(xdut.xcore.a) from={tup+1.6u} to={tup+1.9u}
 

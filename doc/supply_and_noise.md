@@ -67,8 +67,8 @@ input are instanced there as sample_net and buf_input, so this split exists on t
 | All together | | 16.66 mV/V | 15.10 mV/V |
 
 All together, the far end moves by 16.94 and 15.26 mV/V. The transient gives 16.59 and
-15.01 mV/V at h and 17.01 and 15.28 mV/V at the far end on the same schematic, which agrees to
-0.5 %, so the split accounts for the whole shift. The buffer's own rejection is 0.28 mV/V at the
+15.01 mV/V at h and 17.01 and 15.28 mV/V at the far end on the same schematic, which agrees within
+0.6 %, so the split accounts for the whole shift. The buffer's own rejection is 0.28 mV/V at the
 far end at 1 kHz (16.94 less 16.66), against 0.42 mV/V settled in the transient. The buffer and
 its bias share one source in the split. Their bias lines are referred to vdd, and separate sources
 would move each line against the devices it biases.
@@ -197,11 +197,13 @@ the CI run that the datasheet is written from, and none is committed yet.
 
 The stability bench now writes loop_2v375.dat (frequency, then magnitude in dB and phase in
 degrees for each load) at its 2.375 V level. Its printed figures at tt are unchanged to the last
-digit, and two runs each before and after took 20.6 and 20.5 s against 19.3 and 22.2 s. The script
-was tried on `signoff sim signoff/jacaranda.toml levels --corner tt`, `settle --corner ss_hot` and
-`stability --corner tt` (each with its own `--out`). From the data file it reads the crossover as
-2.21 MHz with 63.6 deg of margin for the column load and 2.46 MHz with 71.8 deg for 1 pF, where
-the bench prints 2.21 MHz, 63.57 deg and 2.46 MHz, 71.79 deg at that level.
+digit, and two `signoff sim` runs each before and after took 20.6 and 20.5 s against 19.3 and
+22.2 s of wall time. The script was tried on `signoff sim signoff/jacaranda.toml levels --corner
+tt`, `settle --corner ss_hot` and `stability --corner tt` (each with its own `--out`). From the
+data file it reads the crossover as 2.21 MHz with 63.6 deg of margin for the column load and
+2.46 MHz with 71.8 deg for 1 pF, where the bench prints 2.21 MHz, 63.57 deg and 2.46 MHz,
+71.79 deg at that level. The levels run gave inl_mv 1.538 at tt, and the settle run gave
+settle_us 0.1867 at ss_hot.
 
 Toward low frequency the loop's phase heads for -180 deg instead of 0 (-171.6 deg at 1 Hz with
 the column load at tt). Between 1 and 9 Hz it follows -180 + atan(f / 6.8 Hz), which is what a

@@ -4,6 +4,7 @@ BUILD ?= build
 DATASHEET_CORNERS ?= tt,ss_hot
 DATASHEET_RESULTS ?= $(BUILD)/signoff/jacaranda
 LINEARITY_DIR ?= $(BUILD)/linearity
+DATASHEET_RUN ?= of this checkout
 
 .PHONY: supply-step noise-estimate datasheet
 
@@ -22,6 +23,9 @@ noise-estimate: all
 	$(SIGNOFF) sim study/drawn.toml hold_noise --corner $(DATASHEET_CORNERS) -j 2
 
 # DATASHEET PLOTS
-# From a sign-off run's results; fails, after drawing the rest, while a plot's input is missing.
+# The characteristics table and the plots from a sign-off run's results; fails, after drawing
+# the rest, while a plot's input is missing.
 datasheet:
+	$(PYTHON) tools/datasheet_table.py $(DATASHEET_RESULTS) "$(DATASHEET_RUN)" doc/datasheet.md
+	$(PYTHON) tools/plot_timing.py $(DATASHEET_RESULTS)/spec/channel/tt/channel.dat doc/plots/switch_timing.png
 	$(PYTHON) tools/plot_datasheet.py --results $(DATASHEET_RESULTS) --linearity $(LINEARITY_DIR) --out doc/plots

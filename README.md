@@ -100,7 +100,9 @@ Other targets:
 | `make crossings` | each block's shortest bench at the two crossed corners (`doc/crossings.md`) |
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |
-| `make test` | Icarus sequencer test and Python tests |
+| `make seqbench` | the sequencer inside the real-number model, once with `tests/cases/model/ideal.params` and once with `c1_high.params`, summed into one `failures` figure |
+| `make seqreset` | the sequencer alone through resets with unknown, held and toggling inputs, figure `unknown_outputs` |
+| `make test` | Icarus sequencer test, seqbench, seqreset and Python tests |
 
 Study decks that these targets and the failure notes name are configured in `study/`, outside
 `signoff/`, so CI does not run them.

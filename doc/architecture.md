@@ -278,6 +278,78 @@ at the worst corner must take at most half a CPU minute. Then the benches take a
 minutes, faults, the flow and the drawn core's checks about 60 more. Faults aim at channel and
 stability, the shortest benches.
 
+## Sequencer benches
+
+The logic is judged by two Icarus command benches, `seqbench` and `seqreset` in
+`signoff/jacaranda.toml`. They run once, since no analog corner bears on event-driven RTL, and
+their rows (`sequencer_bench`, `sequencer_reset`) are judged at tt.
+
+seqbench (`tests/rtl/seqbench.sv`, `make seqbench`) runs the sequencer inside the channel model
+and drives it as the line benches drive the channel: rising edges at 10.1 ns + k * 20 ns, reset
+released at 205.1 ns, and the pixel on vin from 1 to 41 ns after e0 with the far end of the range
+around it. It takes the cases of the Icarus test in turn, from the normal line to the line after
+a reset, and checks:
+
+- every edge of SW1, SW2 and SW3 at the model's ports, and of s4 and the complements inside it,
+  against the step table to 1 ps, and that no other edge comes;
+- the copy and drain counts in rising clock edges, 125 from SW3's closing to its opening and 60
+  from then to SW2's closing;
+- at every switch event, that SW2 and SW3 are never on together, nor SW1 and SW3, that SW1 closes
+  only with SW2 on, and that SW2 closes only after SW3 has been open for 60 periods (an unknown
+  switch counts as on);
+- the held level of each line, the mean of out over 300 ns from 1.5 us after SW2 closes.
+
+The model reads one parameter file a run, so the bench runs twice and `tools/seqbench.py` adds
+the two runs' failed checks into the one figure. A run that exits with an error, has no parameter
+file, or does not print exactly one `failures` line that agrees with its failure descriptions
+gives no figure, and the row then fails. The expected held errors follow from the compensation
+equation above, with alpha*Q2/C2' = -5 mV and Q2 = -15 fC in both files. A reset after the
+sample and before blank skips the copy, and SW2 then closes onto a C1 still at Vin, which gives
+V(h) = Vin + (alpha*Q2 - Q2)/(C1 + C2').
+
+| Parameter file | C1 | C2' | Vos | Compensated line | Line whose copy a reset skipped |
+|---|---|---|---|---|---|
+| `tests/cases/model/ideal.params` | 1.5 pF | 1.5 pF | 0 | 0 | +2.5 mV |
+| `tests/cases/model/c1_high.params` | 1.62 pF | 1.5 pF | +1 mV | +1.327 mV | +3.404 mV |
+
+The tolerance is 20 uV. The model tracks for 29 ns with a 2.3 ns time constant, which leaves
+3.3e-6 of the step, 14.2 uV on the first line (4.25 V from the model's 0 V start). A blank
+without a sample and a reset in hold must leave the held level within 1 uV. The line cut by a
+reset in step 1 is not judged, because SW1 and SW2 open in the same instant there, and where the
+model puts SW2's charge then depends on the simulator's event order.
+
+`signoff sim signoff/jacaranda.toml seqbench` (tt) gave failures = 0, with 269 checks in each
+run. The 13 judged lines held within -13.6 to +8.1 uV of the expected level with either file.
+
+seqreset (`tests/rtl/seqreset.sv`, `make seqreset`) runs the sequencer alone. Every input starts
+unknown and the clock stuck unknown, and reset is applied before any clock edge. The clock then
+toggles between 0 and unknown and then runs, while slot and blank take 0, 1, unknown and floating
+values every 7 ns from a fixed-seed LFSR. Reset is then released with the inputs held low, held
+across its release with slot and blank high, applied in step 4 and released with the inputs
+toggling, and applied for 7 ns at each step of a sequence (boost, tracking with SW2 on and off,
+held, copy, drain, and hold before SW2 has closed). The eight outputs are sampled 5 ns after every
+clock edge from the first reset on, and each unknown or floating output in a sample counts once
+in `unknown_outputs`. Under reset and through the drain count every switch must be open, and from
+SW2's closing, 61.5 periods after the first rising edge after release, the outputs must be in hold
+(s2 on, s1, s3 and s4 off). A sample in another state, a time-out or an early end makes the test
+exit with an error. `signoff sim signoff/jacaranda.toml seqreset` (tt) gave unknown_outputs = 0
+in 2906 samples.
+
+The logic fault (`tests/faults/sw2_rising_edge.patch`) clocks SW2's flip-flop on the rising edge,
+as an always_ff line copied from the other outputs would. SW2 then opens at e2 together with SW1
+and closes half a period late. On a patched copy `make -s seqbench` printed failures = 148 (74
+in each run), and `signoff run signoff/jacaranda.toml --only faults -j 2` reported the fault
+caught by `sequencer_bench`. The compensated lines hold their expected levels under the fault,
+because the model's pixel lasts until e0 + 41 ns and the model has no video edge or SW1 charge
+for a late sample to meet, so the edge and count checks are what see it there. The line whose
+copy a reset skipped reads 2.5 mV (ideal.params) and 2.4 mV (c1_high.params) low, since SW1 and
+SW2 then open in the same instant.
+
+The high reset value of `slot_last` is never seen. Reset enters the drain count, which ignores
+slot, and `slot_last` is loaded at each of its 60 edges. A copy of the RTL with `slot_last`
+resetting low passed both benches. It would matter again only if reset stopped entering the
+drain count.
+
 ## Change from the reviewed plan: the power bench's window
 
 The plan simulated the whole 20 us power line with the sequencer as kit cells. The kit-cell

@@ -108,7 +108,9 @@ module channel_model #(
                           value[0], value[1], value[2], value[3], value[4],
                           value[5], value[6], value[7], value[8], extra);
             if (got <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
-            for (k = line.len() - 1; k >= 0 && line.substr(k, k) != name.substr(name.len() - 1, name.len() - 1); k--)
+            k = 0;
+            while (k < line.len() && (line.substr(k, k) == " " || line.substr(k, k) == "\t")) k++;
+            for (k = k + name.len(); k < line.len(); k++)
                 if (!is_number_character(line.substr(k, k)))
                     $fatal(1, "model: %s line %0d: '%s' in a number", path, line_number, line.substr(k, k));
             index = quantity_index(name);

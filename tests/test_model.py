@@ -94,6 +94,8 @@ def test_slow_tracking_leaves_the_previous_level(image):
 
 @pytest.mark.parametrize("change", [
     {"c_a_f": ["1.5e-12x"]},
+    {"c_a_f": ["1.5f-12"]},
+    {"c_a_f": ["1.5e-12", "#", "C1"]},
     {"c_a_f": ["1.5e-12", "2e-12"]},
     {"vos_v": ["0"] * 8},
     {"tau_copy_s": ["-5e-9"]},

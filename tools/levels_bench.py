@@ -61,11 +61,13 @@ def run_deck(folder, name, body, header, netlist):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=open(log, "w"), stderr=subprocess.STDOUT)
+    notes = os.path.join(folder, f"{name}.err")
+    # Figures are read from stdout alone, since ngspice's notes on stderr can split a line.
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=open(log, "w"), stderr=open(notes, "w"))
     text = open(log).read()
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in text.splitlines() if re.match(r"^\s*(Error|ERROR)\b", line)]
+    errors = [line for line in (text + open(notes).read()).splitlines() if re.match(r"^\s*(Error|ERROR)\b", line)]
     if errors:
         raise MeasureError(f"{name}: {errors[0].strip()} (see {log})")
     return text

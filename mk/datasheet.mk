@@ -4,7 +4,7 @@ BUILD ?= build
 DATASHEET_CORNERS ?= tt,ss_hot
 DATASHEET_RESULTS ?= $(BUILD)/signoff/jacaranda
 LINEARITY_DIR ?= $(BUILD)/linearity
-DATASHEET_RUN ?= of this checkout
+DATASHEET_RUN ?= the sign-off run of this checkout
 
 .PHONY: supply-step noise-estimate datasheet
 

@@ -100,7 +100,7 @@ def main(argv):
     if len(argv) != 4:
         raise TableError("usage: datasheet_table.py RUN_FOLDER LABEL DATASHEET.md")
     folder, label, datasheet = argv[1:]
-    block = f"From the sign-off run {label}.\n\n"
+    block = f"From {label}.\n\n"
     block += table(os.path.join(folder, "spec", "values.csv"), os.path.join(folder, "report.json"))
     with open(datasheet) as handle:
         text = handle.read()

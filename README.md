@@ -20,17 +20,17 @@ no trim.
  ibias --> bias_mirror --> nb, pb, ncas, pcas, islow
 ```
 
-The blocks, ports and budgets are in `doc/architecture.md`; the design-review table is in
+The datasheet is `doc/datasheet.md`. The blocks, ports and budgets are in `doc/architecture.md`; the design-review table is in
 `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
 
 ## Results
 
-The figures come from one CI run, `bash .ci/run` on a fresh clone of commit 2ae291a, which runs
-`signoff run` on `signoff/acc_core.toml` (SIGNOFF PASS) and on `signoff/jacaranda.toml`
-(SIGNOFF OPEN, the open rows being those in `signoff/pending`). acc_core, the sampling network
-with the buffer's input stage, is simulated from its drawn and extracted netlist (capacitance
+The figures come from one CI run, `bash .ci/run` on a fresh clone of commit f51245c, which runs
+`signoff run` on `signoff/acc_core.toml` and on `signoff/jacaranda.toml`, both SIGNOFF PASS.
+acc_core, the sampling network with the buffer's input stage, is simulated from its drawn and extracted netlist (capacitance
 only) in every bench. buf_output, bias_mirror, the phase generator and the sequencer's kit cells
-are simulated from their schematics with estimated wire loads. No figure comes from the model.
+are simulated from their schematics with estimated wire loads. Only model_agreement involves the
+real-number model, which it compares with the transistors at the nine levels.
 Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
@@ -48,6 +48,13 @@ Margin is the distance from the worst figure to the limit.
 | power | at most 1 mW | 0.691 mW | tt | 0.309 mW |
 | tracking_bw (stretch) | at least 40 MHz | 68.6 MHz | ss_hot | 28.6 MHz |
 | hold_droop (stretch) | at most 1 mV | 0.467 mV | ff_hot | 0.53 mV |
+| model_agreement | within 1.5 mV | 0.332 mV | ff_hot | 1.17 mV |
+| sequencer_bench (failed checks) | 0 | 0 | tt | |
+| sequencer_reset (unknown outputs) | 0 | 0 | tt | |
+| flow_drc | 0 | 0 | flow | |
+| flow_antenna | 0 | 0 | flow | |
+| flow_setup_slack (slow and fast, 5 % derate) | at least 0 | 3.960 ns | slow | 3.960 ns |
+| flow_hold_slack (slow and fast, 5 % derate) | at least 0 | 0.099 ns | fast | 0.099 ns |
 
 The project's own rows, from the same run:
 
@@ -120,28 +127,32 @@ with up to eight runs sharing the machine, so it is close to the run's CPU time 
 
 | Bench | Runs | Time per run | Bench total |
 |---|---|---|---|
-| channel | 5 corners, 4 lines each | 105 to 139 s | 627 s |
-| levels | 5 corners | 277 to 309 s | 1471 s |
-| offset | 30 samples at tt | 31 to 47 s | 1151 s |
-| settle | 5 corners | 134 to 154 s | 715 s |
-| stability | 5 corners, 12 levels | 15 to 18 s | 84 s |
-| power | tt | 514 s | 514 s |
-| track | 5 corners | 2 s | 9 s |
-| droop | ss_hot, ff_hot | 198 to 214 s | 413 s |
-| droop_high | ss_hot, ff_hot | 237 to 245 s | 482 s |
-| uniform | 5 corners, 7 lines each | 222 to 242 s | 1171 s |
-| reset | 5 corners, 3 lines each | 82 to 92 s | 436 s |
-| fault (channel at tt, SW2 gate patch) | 1 | 98 s | 98 s |
-| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 23 s |
+| channel | 5 corners, 4 lines each | 143 to 160 s | 760 s |
+| levels (nine levels, three block runs, the model) | 5 corners | 417 to 442 s | 2140 s |
+| offset | 30 samples at tt | 35 to 53 s | 1276 s |
+| settle | 5 corners | 155 to 179 s | 817 s |
+| stability | 5 corners, 12 levels | 15 to 21 s | 89 s |
+| power | tt | 559 s | 559 s |
+| seqbench, seqreset | once each | 8 s, 1 s | 9 s |
+| flow (OpenROAD, one core) | once | 239 s | 239 s |
+| track | 5 corners | 2 to 3 s | 13 s |
+| droop | ss_hot, ff_hot | 238 to 241 s | 480 s |
+| droop_high | ss_hot, ff_hot | 260 to 263 s | 523 s |
+| uniform | 5 corners, 7 lines each | 242 to 260 s | 1255 s |
+| reset | 5 corners, 3 lines each | 95 to 117 s | 528 s |
+| faults (two channel runs at tt, one seqbench) | 3 | | 145 s |
+| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 30 s |
 
-The whole of `.ci/run` took 18.0 min of wall time and 118.5 CPU minutes (user). Sign-off starts
+The whole of `.ci/run` took 22.7 min of wall time and 148.5 CPU minutes (user). Sign-off starts
 the runs in the locked order of the rows, so the power run, the longest single run, starts only
-after the channel, levels, offset, settle and stability runs have been handed out (7.3 min into
-the benches here) and ended at 15.9 min; the last run ended at 14.8 min, so the power run still
-sets the wall time. The benches add up to about 120 CPU minutes, so a 2-core machine needs
-about 60 minutes for them, inside CI's 120-minute limit.
+after the channel, levels, offset, settle and stability runs have been handed out (9.8 min into
+the benches here) and ends at 19.1 min; the last other run ended at 18.7 min. The benches add up
+to about 150 CPU minutes, so a 2-core machine needs about 75 minutes for them, inside CI's
+120-minute limit.
 
-Two earlier fresh-clone runs of the same circuit took 28.9 min (commit 5c93c4c, 159.8 CPU minutes)
+The run of commit 2ae291a, with the solver settings below but before the model, the logic benches
+and the flow, took 18.0 min and 118.5 CPU minutes. Two earlier fresh-clone runs of the same
+circuit took 28.9 min (commit 5c93c4c, 159.8 CPU minutes)
 and 33.3 min (commit 366ed24, 186.9 CPU minutes), the second past the 30-minute aim. Their benches
 held the solver's step to 1 ns, used the default sparse solver, and ran the power window without
 device bypass (957 and 1093 s). Copies of the run decks of the CI run of 366ed24 were rerun with

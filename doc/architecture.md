@@ -434,8 +434,8 @@ The model does not hold the boost's effect on the follower as a quantity of its 
 over more than one line: both are in the switch run's pedestal and charge at its own timing.
 
 The circuit fault `tests/faults/sw2_nmos_length.patch` draws and netlists SW2's NMOS with a 5 um
-gate in place of 0.5 um. On a patched copy, `signoff sim study/model.toml linearity --corner tt`
-(nine levels) moved the switch run's ped_h_v at 0.5 V from -7.7 mV to -84.0 mV and q2_c there from
+gate in place of 0.5 um. On a patched copy, the linearity bench of `study/model.toml` at tt
+(in a copy of that configuration with nine levels in place of 256) moved the switch run's ped_h_v at 0.5 V from -7.7 mV to -84.0 mV and q2_c there from
 -32 fC to -439 fC, and `signoff sim signoff/jacaranda.toml channel --corner tt` held 0.5 V at
 +8.66 mV, so `function_typical` fails. It is a `[[fault]]` of `signoff/jacaranda.toml`.
 

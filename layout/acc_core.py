@@ -44,7 +44,8 @@ SIZE = {
     "xmndh": (10, 2), "xmndf": (10, 2), "xmngp": (5, 2),
     "xmpkh": (6.75, 9), "xmpkf": (6.75, 9),
     "xmnkh": (2.68, 4.5), "xmnkf": (2.68, 4.5),
-    "xsw1n": (40, 0.5), "xsw1p": (80, 0.5),
+    "xsw1vn": (40, 0.5), "xsw1vp": (80, 0.5), "xsw1an": (40, 0.5), "xsw1ap": (80, 0.5),
+    "xsw1g": (1, 1),
     "xsw2n": (8, 0.5), "xsw2p": (12, 0.5),
     "xsw3n": (1, 0.5), "xsw3p": (1, 0.5),
 }
@@ -83,25 +84,36 @@ def dummy(device, fingers, net):
     return Island(device, fingers, f"{net} {net}", net)
 
 
+# Every finger of a matched group stands on its own single-gate island, so that all of them
+# see the same diffusion edges. The kit's 5 V models shift the threshold with the distance
+# from the gate to the diffusion edge (SA and SB), and a shared diffusion would give the
+# inner and outer fingers different shifts.
 def abba(device_a, device_b, rail, net_a, net_b, gate_a, gate_b):
-    """A B B A in two-finger islands on a common rail: A's halves at the ends, B whole in the middle."""
+    """A B B A, one island per finger, turned so that only rail columns face across a gap."""
     return [
-        Island(device_a, 2, f"{rail} {net_a}", gate_a),
-        Island(device_b, 2, f"{net_b} {rail} {net_b}", f"{gate_b} {gate_b}"),
         Island(device_a, 2, f"{net_a} {rail}", gate_a),
+        Island(device_b, 2, f"{rail} {net_b}", gate_b),
+        Island(device_b, 2, f"{net_b} {rail}", gate_b),
+        Island(device_a, 2, f"{rail} {net_a}", gate_a),
     ]
+
+
+def singles(device, fingers, rail, net, gate):
+    """One island per finger, turned in turn so that neighbours face on the same net."""
+    columns = [f"{rail} {net}", f"{net} {rail}"]
+    return [Island(device, fingers, columns[k % 2], gate) for k in range(fingers)]
 
 
 P_SOURCES = Group("p_sources", "p", "vdd", islands=[
     dummy("xmpsh", 2, "vdd"),
     *abba("xmpsh", "xmpsf", "vdd", "sph", "spf", "pb", "pb"),
     dummy("xmpsh", 2, "vdd"),
-    Island("xmpt", 3, "vdd tp vdd tp", "pb pb pb"),
+    *singles("xmpt", 3, "vdd", "tp", "pb"),
     Island("xmpb", 1, "vdd sph", "phi4b"),
 ])
 N_PAIR = Group("n_pair", "n", islands=[
     dummy("xmnph", 2, "vss"),
-    Island("xmnph", 2, "in1 tn in2 tn in1", "sph spf spf sph"),          # xmnph, xmnpf
+    *abba("xmnph", "xmnpf", "tn", "in1", "in2", "sph", "spf"),
     dummy("xmnph", 2, "vss"),
 ])
 N_DIODES = Group("n_diodes", "n", islands=[
@@ -117,6 +129,8 @@ P_KEEP = Group("p_keep", "p", "vdd", islands=[
 ])
 # Each follower island sits in its own n-well on its source. An n-well loads its net with
 # 0.12 fF/um2, so the dummies sit in wells of their own on vdd at the ends of the row.
+# The followers keep three-gate islands, because every island of either side has the same
+# geometry and so the same set of SA and SB.
 P_FOLLOWERS = Group("p_followers", "p", wells=[
     ("vdd", [dummy("xmpfh", 6, "vdd")]),
     ("sph", [Island("xmpfh", 6, "sph dph sph dph", "h h h")]),
@@ -126,6 +140,7 @@ P_FOLLOWERS = Group("p_followers", "p", wells=[
     ("vdd", [dummy("xmpfh", 6, "vdd")]),
 ])
 # A dummy between the h and fb islands keeps the fb gates out of reach of the h gates.
+# The two-gate islands are alike on both sides, as in the P followers.
 N_FOLLOWERS = Group("n_followers", "n", islands=[
     dummy("xmnfh", 4, "vss"),
     Island("xmnfh", 4, "snh dnh snh", "h h"),
@@ -149,30 +164,43 @@ N_KEEP = Group("n_keep", "n", islands=[
 ])
 P_PAIR = Group("p_pair", "p", "vdd", islands=[
     dummy("xmpph", 2, "vdd"),
-    Island("xmpph", 2, "ip1 tp ip2 tp ip1", "snh snf snf snh"),          # xmpph, xmppf
+    *abba("xmpph", "xmppf", "tp", "ip1", "ip2", "snh", "snf"),
     dummy("xmpph", 2, "vdd"),
 ])
 N_SINKS = Group("n_sinks", "n", islands=[
     dummy("xmnsh", 2, "vss"),
     *abba("xmnsh", "xmnsf", "vss", "snh", "snf", "nb", "nb"),
     dummy("xmnsh", 2, "vss"),
-    Island("xmnt", 2, "vss tn vss", "nb nb"),
+    *singles("xmnt", 2, "vss", "tn", "nb"),
     Island("xmnb", 1, "vss snh", "phi4"),
 ])
-# SW2 ends each switch group, so that the h pins lie at the band's right end under the h spine.
+# SW1 is a tee of a video half from vin and a C1 half to a, whose middle node xsw1g holds at
+# vss through the hold. Each half has an island of its own with the tee on the outer columns,
+# so a column held at vss always stands between vin and a. The two video halves meet in the
+# middle of the band, so that the vin track spans no a column, and SW2 ends the N group under
+# the h spine.
 # SW1 keeps to two fingers of 20 um or more, with a on the shared diffusion, because it stands
 # off 3.75 V through the hold. Fingers under 20 um fall in bins of the kit's 5 V models whose
 # GIDL has a width term, and ngspice's gmin adds about 5 pA on a for every finger.
+SWITCH_P = Group("switch_p", "p", "vdd", islands=[
+    Island("xsw3p", 1, "out a", "phi3b"),
+    Island("xsw2p", 2, "a h a", "phi2b phi2b"),
+    Island("xsw1ap", 2, "tee a tee", "phi1b phi1b"),
+    Island("xsw1vp", 2, "tee vin tee", "phi1b phi1b"),
+])
 SWITCH_N = Group("switch_n", "n", islands=[
-    Island("xsw1n", 2, "vin a vin", "phi1 phi1"),
+    Island("xsw1vn", 2, "tee vin tee", "phi1 phi1"),
+    Island("xsw1an", 2, "tee a tee", "phi1 phi1"),
+    Island("xsw1g", 1, "tee vss", "phi1b"),
     Island("xsw3n", 1, "out a", "phi3"),
     Island("xsw2n", 2, "a h a", "phi2 phi2"),
 ])
-SWITCH_P = Group("switch_p", "p", "vdd", islands=[
-    Island("xsw1p", 2, "vin a vin", "phi1b phi1b"),
-    Island("xsw3p", 1, "out a", "phi3b"),
-    Island("xsw2p", 2, "a h a", "phi2b phi2b"),
-])
+
+# The switch band's upper channel holds vin nearest the group, where no other line crosses
+# it, then a vss shield, the tee and the rest. The video line carries other pixels through
+# the hold, while a is half of the floating hold node.
+VIDEO_ORDER = ["vin", "vss", "tee", "a", "h", "vdd"]
+
 
 # FLOORPLAN
 # Bands top down, each centred on x = 0. The lower half is the upper half mirrored in y, so
@@ -395,6 +423,9 @@ def tie_dummy(canvas, net, ring, pins, right):
 # BANDS AND CHANNELS
 def channel_order(nets, h_first):
     """Tracks from the group outwards: one side's nets, the others, the supplies, the other side's."""
+    if "vin" in nets:
+        assert nets <= set(VIDEO_ORDER), nets
+        return [net for net in VIDEO_ORDER if net in nets]
     near, far = (H_SIDE, MOVING) if h_first else (MOVING, H_SIDE)
     rank = lambda net: (0 if net in near else 2 if net in SUPPLIES else 3 if net in far else 1, net)  # noqa: E731
     return sorted(nets, key=rank)
@@ -706,6 +737,9 @@ def build(path):
         canvas, cell, box, pins, sheet[1] - 2.0, False, router, (True, True), left=left, supply=jog)
     router.free.update((upper, lower))
     canvas.box("hvi", left - 1.0, switch_body[0] - 8.0, left + box[2] - box[0] + 1.0, switch_body[1] + 8.0)
+    # vss shield beyond both ends of the vin track
+    video, shield = router.track("vin", upper), router.track("vss", upper)
+    shield[2] += [min(video[2]) - 1.0, max(video[2]) + 1.0]
     a_track, h_track = router.track("a", upper), router.track("h", upper)
     a_x, h_x = (left_spine[0] + left_spine[1]) / 2 - 0.4, (right_spine[0] + right_spine[1]) / 2 - 0.4
     a_track[2].append(a_x)

@@ -145,6 +145,7 @@ module sequencer #(
 
     // RISING-EDGE OUTPUTS
     logic track_next, boost_next, copy_next;
+    logic boost_q;
 
     assign track_next = (state_next == BOOST) || (state_next == TRACK);
     assign boost_next = (state_next == BOOST);
@@ -156,21 +157,19 @@ module sequencer #(
             s1n <= 1'b1;
             s3  <= 1'b0;
             s3n <= 1'b1;
-            s4  <= 1'b0;
-            s4n <= 1'b1;
+            boost_q <= 1'b0;
         end else begin
             s1  <= track_next;
             s1n <= ~track_next;
             s3  <= copy_next;
             s3n <= ~copy_next;
-            s4  <= boost_next;
-            s4n <= ~boost_next;
+            boost_q <= boost_next;
         end
     end
 
     // FALLING-EDGE OUTPUTS
     // SW2 follows the state half a period late: it opens at the falling edge
-    // after the boost ends (e0 + 30 ns) and closes 10 ns after the drain count ends.
+    // one clock after the boost state ends (e0 + 30 ns) and closes 10 ns after the drain count ends.
     // Reset opens it with the others, since SW3 may still be on.
     logic hold_next;
 
@@ -185,5 +184,20 @@ module sequencer #(
             s2n <= ~hold_next;
         end
     end
+
+    // BOOST
+    // The boost rises with SW1 at e0 and ends at the next falling edge, so that the h-side
+    // followers settle for 20 ns at their normal current before SW2 opens. It is the AND of a
+    // rising-edge and a falling-edge flip-flop, which never change on the same edge, so it
+    // cannot glitch.
+    logic boost_cut;
+
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) boost_cut <= 1'b0;
+        else               boost_cut <= (state == BOOST);
+    end
+
+    assign s4  = boost_q & ~boost_cut;
+    assign s4n = ~s4;
 
 endmodule

@@ -39,7 +39,7 @@ then on the video line for 40 ns, from edge e0 to edge e2, with 2 ns edges.
 | Step | Switches | When, at 50 MHz | What it does |
 |---|---|---|---|
 | 1 | SW1 on (SW2 on), boost on | rising edge e0, the first that sees slot high after it was low | C1 and C2 track vin through SW1; the h-side followers run at boosted current |
-| 1b | boost off | rising edge e1 = e0 + 20 ns | the h-side followers settle at their normal current before SW2 opens |
+| 1b | boost off | falling edge e0 + 10 ns | the h-side followers settle at their normal current for 20 ns before SW2 opens |
 | 2 | SW2 off | falling edge e0 + 30 ns | the sample instant, 10 ns inside the pixel; half of SW2's charge lands on C2 |
 | 3 | SW1 off | rising edge e2 | C1 is left at vin plus SW1's charge, which step 4 overwrites |
 | 4 | SW3 on | first edge after blank's rising edge is seen through two flip-flops, after step 3 | the buffer copies V(h) plus its offset onto C1 |
@@ -145,11 +145,12 @@ The plan's buffer had no way to move its h-side input followers quickly. A study
 with 5 uA and its well on its source, was still slewing when SW2 opened, and its remaining rise
 shifted the floating hold node by +84 mV (-10 mV for the falling step). Step 4 copies that shift
 onto C1, so compensation keeps it. We therefore added a fourth phase. The sequencer raises s4 with
-s1 at e0 and drops it one clock later at e1; its level shifter and driver give phi4 and phi4b, and
-switched current sources in buf_input boost both h-side followers while phi4 is high. The boost
-ends about 10 ns before SW2 opens, so the followers settle at their normal current first. The
+s1 at e0 and drops it at the next falling edge, 10 ns later; its level shifter and driver give
+phi4 and phi4b, and switched current sources in buf_input boost both h-side followers while phi4
+is high. The boost ends 20 ns before SW2 opens, so the followers settle at their normal current
+first (see "Change from the reviewed plan: SW1 as a tee, and a shorter boost"). The
 ports of sequencer, phase_gen, acc_core and buf_input carry the new phase. The fb-side followers
-are not boosted. The boost draws about 100 uA in each follower for 20 ns a line, about 3 uW at
+are not boosted. The boost draws about 100 uA in each follower for 10 ns a line, about 1.5 uW at
 5 V on a 6 us line, and the boost devices are off during the copy, so they add nothing to the
 offset. The remaining shift is a residue of its own in the held-error table.
 

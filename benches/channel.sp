@@ -21,13 +21,21 @@ rclk clk_src clk 50
 * few fF is a sub-picosecond pole that moves no edge and took 40 % of the solver's timepoints.
 
 * VIDEO
-* Each pixel is 40 ns from e0 with its neighbours at the far end of the range.
+* Each pixel is 40 ns from e0 with its neighbours at the far end of the range. From the first
+* clock edge after blank to the end of the reading, vvid hands the line to vstream, a seeded
+* pixel stream in series with it. vvid falls to 0 V as vstream rises, on the same time
+* expressions, so that the two make one 2 ns edge.
 vvid vid_src 0 pwl(0 4.25
 + {e0a} 4.25 {e0a+tr} 0.5 {e0a+40n} 0.5 {e0a+40n+tr} 4.25 {e0a+1u} 4.25 {e0a+1u+tr} 0.5
++ {e0a+4080n} 0.5 {e0a+4082n} 0 {e0a+5900n} 0 {e0a+5902n} 0.5
 + {e0b} 0.5 {e0b+tr} 4.25 {e0b+40n} 4.25 {e0b+40n+tr} 0.5 {e0b+1u} 0.5 {e0b+1u+tr} 4.25
++ {e0b+4080n} 4.25 {e0b+4082n} 0 {e0b+5900n} 0 {e0b+5902n} 4.25
 + {e0c} 4.25 {e0c+tr} 0.5 {e0c+40n} 0.5 {e0c+40n+tr} 4.25 {e0c+1u} 4.25 {e0c+1u+tr} 0.5
-+ {e0d} 0.5 {e0d+tr} 2.375 {e0d+40n} 2.375 {e0d+40n+tr} 4.25)
-rvid vid_src vin 200
++ {e0c+4080n} 0.5 {e0c+4082n} 0 {e0c+5900n} 0 {e0c+5902n} 0.5
++ {e0d} 0.5 {e0d+tr} 2.375 {e0d+40n} 2.375 {e0d+40n+tr} 4.25
++ {e0d+4080n} 4.25 {e0d+4082n} 0 {e0d+5900n} 0 {e0d+5902n} 4.25)
+.include streams/channel.sp
+rvid vid_stream vin 200
 
 * CHANNEL AND COLUMN
 xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel

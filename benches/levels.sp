@@ -20,19 +20,33 @@ rclk clk_src clk 50
 * few fF is a sub-picosecond pole that moves no edge and took 40 % of the solver's timepoints.
 
 * VIDEO
-* Each pixel's neighbours sit at the far end of the range from it.
+* Each pixel's neighbours sit at the far end of the range from it. From the first clock edge
+* after blank to the end of the reading, vvid hands the line to vstream, a seeded pixel stream in
+* series with it. vvid falls to 0 V as vstream rises, on the same time expressions, so that the
+* two make one 2 ns edge.
 vvid vid_src 0 pwl(0 0.5
 + {e0} 0.5 {e0+tr} 4.25 {e0+40n} 4.25 {e0+40n+tr} 0.5 {e0+1u} 0.5 {e0+1u+tr} 4.25
++ {e0+4080n} 4.25 {e0+4082n} 0 {e0+5900n} 0 {e0+5902n} 4.25
 + {e1} 4.25 {e1+tr} 0.5 {e1+40n} 0.5 {e1+40n+tr} 4.25 {e1+1u} 4.25 {e1+1u+tr} 0.5
++ {e1+4080n} 0.5 {e1+4082n} 0 {e1+5900n} 0 {e1+5902n} 0.5
 + {e2} 0.5 {e2+tr} 4.25 {e2+40n} 4.25 {e2+40n+tr} 0.5 {e2+1u} 0.5 {e2+1u+tr} 4.25
++ {e2+4080n} 4.25 {e2+4082n} 0 {e2+5900n} 0 {e2+5902n} 4.25
 + {e3} 4.25 {e3+tr} 0.96875 {e3+40n} 0.96875 {e3+40n+tr} 4.25 {e3+1u} 4.25 {e3+1u+tr} 0.5
++ {e3+4080n} 0.5 {e3+4082n} 0 {e3+5900n} 0 {e3+5902n} 0.5
 + {e4} 0.5 {e4+tr} 3.78125 {e4+40n} 3.78125 {e4+40n+tr} 0.5 {e4+1u} 0.5 {e4+1u+tr} 4.25
++ {e4+4080n} 4.25 {e4+4082n} 0 {e4+5900n} 0 {e4+5902n} 4.25
 + {e5} 4.25 {e5+tr} 1.4375 {e5+40n} 1.4375 {e5+40n+tr} 4.25 {e5+1u} 4.25 {e5+1u+tr} 0.5
++ {e5+4080n} 0.5 {e5+4082n} 0 {e5+5900n} 0 {e5+5902n} 0.5
 + {e6} 0.5 {e6+tr} 3.3125 {e6+40n} 3.3125 {e6+40n+tr} 0.5 {e6+1u} 0.5 {e6+1u+tr} 4.25
++ {e6+4080n} 4.25 {e6+4082n} 0 {e6+5900n} 0 {e6+5902n} 4.25
 + {e7} 4.25 {e7+tr} 1.90625 {e7+40n} 1.90625 {e7+40n+tr} 4.25 {e7+1u} 4.25 {e7+1u+tr} 0.5
++ {e7+4080n} 0.5 {e7+4082n} 0 {e7+5900n} 0 {e7+5902n} 0.5
 + {e8} 0.5 {e8+tr} 2.84375 {e8+40n} 2.84375 {e8+40n+tr} 0.5 {e8+1u} 0.5 {e8+1u+tr} 0.5
-+ {e9} 0.5 {e9+tr} 2.375 {e9+40n} 2.375 {e9+40n+tr} 4.25 {e9+1u} 4.25 {e9+1u+tr} 4.25)
-rvid vid_src vin 200
++ {e8+4080n} 0.5 {e8+4082n} 0 {e8+5900n} 0 {e8+5902n} 0.5
++ {e9} 0.5 {e9+tr} 2.375 {e9+40n} 2.375 {e9+40n+tr} 4.25 {e9+1u} 4.25 {e9+1u+tr} 4.25
++ {e9+4080n} 4.25 {e9+4082n} 0 {e9+5900n} 0 {e9+5902n} 4.25)
+.include streams/levels.sp
+rvid vid_stream vin 200
 
 * CHANNEL AND COLUMN
 xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel

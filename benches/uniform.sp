@@ -1,4 +1,4 @@
-* Jacaranda-Hold channel: held level on a uniform field, each level after the far level and after itself
+* Jacaranda-Hold channel: held level on a uniform field, each level after 0.5 V, after itself and after 4.25 V
 .include ../cells/channel.sp
 .include seq_rtl_view.sp
 .include column_load.sp
@@ -6,10 +6,12 @@
 
 * LINE TIMING
 * e0 of line k lies at 1.49 us + k * 6 us on a rising clock edge. Line 0 primes the held level
-* at 4.25 V; lines 1 to 6 hold 0.5, 0.5, 4.25, 4.25, 2.375 and 2.375 V and are measured.
+* at 4.25 V; lines 1 to 8 hold 0.5, 0.5, 4.25, 4.25, 2.375, 2.375, 0.5 and 2.375 V and are
+* measured.
 .param tl=6u te=1.49u tr=2n
 .param e0a={te} e0b={te+tl} e0c={te+2*tl} e0d={te+3*tl} e0e={te+4*tl} e0f={te+5*tl} e0g={te+6*tl}
-.csparam e0b={e0b} e0c={e0c} e0d={e0d} e0e={e0e} e0f={e0f} e0g={e0g}
+.param e0h={te+7*tl} e0i={te+8*tl}
+.csparam e0b={e0b} e0c={e0c} e0d={e0d} e0e={e0e} e0f={e0f} e0g={e0g} e0h={e0h} e0i={e0i}
 
 .include line_drive.sp
 
@@ -19,14 +21,29 @@ vclk clk_src 0 pulse(0 {vddl} 10n 0.2n 0.2n 9.8n 20n)
 rclk clk_src clk 50
 
 * VIDEO
-* The whole line, pixel and neighbours, sits at the line's level. The level steps 80 ns before
-* e0, after the previous line's reading has ended.
+* The line, pixel and neighbours, sits at the line's level, which steps 80 ns before e0, after
+* the previous line's reading has ended. From the first clock edge after blank to the end of
+* the reading, vvid hands the line to vstream, a seeded pixel stream in series with it. vvid
+* falls to 0 V as vstream rises, on the same time expressions, so that the two make one 2 ns
+* edge.
 .param tv=80n
 vvid vid_src 0 pwl(0 4.25
++ {e0a+4080n} 4.25 {e0a+4082n} 0 {e0a+5900n} 0 {e0a+5902n} 4.25
 + {e0b-tv} 4.25 {e0b-tv+tr} 0.5
++ {e0b+4080n} 0.5 {e0b+4082n} 0 {e0b+5900n} 0 {e0b+5902n} 0.5
++ {e0c+4080n} 0.5 {e0c+4082n} 0 {e0c+5900n} 0 {e0c+5902n} 0.5
 + {e0d-tv} 0.5 {e0d-tv+tr} 4.25
-+ {e0f-tv} 4.25 {e0f-tv+tr} 2.375)
-rvid vid_src vin 200
++ {e0d+4080n} 4.25 {e0d+4082n} 0 {e0d+5900n} 0 {e0d+5902n} 4.25
++ {e0e+4080n} 4.25 {e0e+4082n} 0 {e0e+5900n} 0 {e0e+5902n} 4.25
++ {e0f-tv} 4.25 {e0f-tv+tr} 2.375
++ {e0f+4080n} 2.375 {e0f+4082n} 0 {e0f+5900n} 0 {e0f+5902n} 2.375
++ {e0g+4080n} 2.375 {e0g+4082n} 0 {e0g+5900n} 0 {e0g+5902n} 2.375
++ {e0h-tv} 2.375 {e0h-tv+tr} 0.5
++ {e0h+4080n} 0.5 {e0h+4082n} 0 {e0h+5900n} 0 {e0h+5902n} 0.5
++ {e0i-tv} 0.5 {e0i-tv+tr} 2.375
++ {e0i+4080n} 2.375 {e0i+4082n} 0 {e0i+5900n} 0 {e0i+5902n} 2.375)
+.include streams/uniform.sp
+rvid vid_stream vin 200
 
 * CHANNEL AND COLUMN
 xdut vin near clk rst_n slot blank ibias vdd vddl 0 channel
@@ -36,53 +53,34 @@ xcol near far 0 column_load
 * print step. Error control at reltol sets the step wherever anything moves: against 1 ns, held
 * levels moved by at most 2 uV, droop not at all and settling by 1 ns, and runs took 20 to 30 %
 * less time (README, "CPU time per bench").
-.tran 1n {e0g+5.9u} 0 5n
+.tran 1n {e0i+5.9u} 0 5n
 .control
 set num_threads=1
 save v(far)
 run
 
-* HELD LEVELS
-meas tran far_b avg v(far) from={e0b+5.6u} to={e0b+5.9u}
-meas tran far_c avg v(far) from={e0c+5.6u} to={e0c+5.9u}
-meas tran far_d avg v(far) from={e0d+5.6u} to={e0d+5.9u}
-meas tran far_e avg v(far) from={e0e+5.6u} to={e0e+5.9u}
-meas tran far_f avg v(far) from={e0f+5.6u} to={e0f+5.9u}
-meas tran far_g avg v(far) from={e0g+5.6u} to={e0g+5.9u}
-
-let err_0v5_far_mv = (far_b - 0.5)*1000
-let err_0v5_self_mv = (far_c - 0.5)*1000
-let err_4v25_far_mv = (far_d - 4.25)*1000
-let err_4v25_self_mv = (far_e - 4.25)*1000
-let err_2v375_far_mv = (far_f - 2.375)*1000
-let err_2v375_self_mv = (far_g - 2.375)*1000
-print err_0v5_far_mv
-print err_0v5_self_mv
-print err_4v25_far_mv
-print err_4v25_self_mv
-print err_2v375_far_mv
-print err_2v375_self_mv
-
-let error_mv = err_0v5_far_mv
-print error_mv
-let error_mv = err_0v5_self_mv
-print error_mv
-let error_mv = err_4v25_far_mv
-print error_mv
-let error_mv = err_4v25_self_mv
-print error_mv
-let error_mv = err_2v375_far_mv
-print error_mv
-let error_mv = err_2v375_self_mv
-print error_mv
-
-* HISTORY
-* Held after itself minus held after the far level (after 4.25 V for 2.375 V).
-let history_mv = err_0v5_self_mv - err_0v5_far_mv
-print history_mv
-let history_mv = err_4v25_self_mv - err_4v25_far_mv
-print history_mv
-let history_mv = err_2v375_self_mv - err_2v375_far_mv
-print history_mv
+* HELD ERRORS
+* uniform.dat holds a row a measured line: its level and the level of the line before, in V, and
+* its held error in mV. tools/uniform_history.py takes the figures from it. The errors are averaged
+* as waves, since meas keeps 7 digits and echo 6.
+let error_0v5 = (v(far) - 0.5)*1000
+let error_4v25 = (v(far) - 4.25)*1000
+let error_2v375 = (v(far) - 2.375)*1000
+meas tran error_b avg error_0v5 from={e0b+5.6u} to={e0b+5.9u}
+echo "0.5 4.25 $&error_b" >> uniform.dat
+meas tran error_c avg error_0v5 from={e0c+5.6u} to={e0c+5.9u}
+echo "0.5 0.5 $&error_c" >> uniform.dat
+meas tran error_d avg error_4v25 from={e0d+5.6u} to={e0d+5.9u}
+echo "4.25 0.5 $&error_d" >> uniform.dat
+meas tran error_e avg error_4v25 from={e0e+5.6u} to={e0e+5.9u}
+echo "4.25 4.25 $&error_e" >> uniform.dat
+meas tran error_f avg error_2v375 from={e0f+5.6u} to={e0f+5.9u}
+echo "2.375 4.25 $&error_f" >> uniform.dat
+meas tran error_g avg error_2v375 from={e0g+5.6u} to={e0g+5.9u}
+echo "2.375 2.375 $&error_g" >> uniform.dat
+meas tran error_h avg error_0v5 from={e0h+5.6u} to={e0h+5.9u}
+echo "0.5 2.375 $&error_h" >> uniform.dat
+meas tran error_i avg error_2v375 from={e0i+5.6u} to={e0i+5.9u}
+echo "2.375 0.5 $&error_i" >> uniform.dat
 .endc
 .end

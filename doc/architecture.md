@@ -251,7 +251,14 @@ Power at the typical corner, against the 1 mW row:
 bias_mirror, level_shift, phase_drv, phase_drv_slow). Benches are plain ngspice decks unless
 marked as commands. A line is 6 us in every line bench except settle (10 us) and power (20 us).
 The video is a pixel stream: the pixels before and after the channel's own sit at the far end of
-the range, so a late or early sample shows.
+the range, so a late or early sample shows. In the channel, levels and uniform benches the video
+carries random pixels from the first clock edge after blank to the end of the reading (0.5 to
+4.25 V, a new one every 20 ns), as the next active line would, so the reading holds what the
+video couples into the held level. Each bench has its own fixed seed, and its stream is a
+generated include in `benches/streams/` that names its command and seed on its first line. The
+uniform bench holds each level after 0.5 V, after itself and after 4.25 V, and `uniform_history`
+is the spread of those held levels. The video_feedthrough bench holds 2.375 V, steps the video
+from 0.5 to 4.25 V and back after step 6, and prints the shift of the held level at each step.
 
 | Bench | What it runs | Figures | Rows |
 |---|---|---|---|

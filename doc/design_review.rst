@@ -294,8 +294,108 @@ stationary to 0.1 uW from 4.1 to 19.5 us after e0.
        change.
      - README
 
+Review of the drawn core
+------------------------
+
+Three reviewers with no part in the design read the drawn core, its extraction and the benches,
+each hunting one kind of fault, and ran short decks on the extracted core. The rows below are
+those that concern the drawing and the benches. Each was fixed at its cause, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The video line coupled into the held level. The drawn SW1 band faced its vin and a
+       contact columns along 119 um of li and 173 um of met1, 15.6 fF in the extraction, and
+       after step 6 a is half of the floating hold node. A held 2.375 V moved by +12.60 mV at
+       tt and +11.19 mV at ss_hot when the video stepped from 0.5 to 4.25 V (video_feedthrough
+       bench on commit d766562). Every bench held the video still from the copy to the reading.
+     - high
+     - SW1 is a tee: a video half and a C1 half of SW1's former size, and xsw1g ties the tee
+       node to vss while SW1 is off. The tee columns stand between vin and a, and a vss track
+       separates their tracks. Magic extracts no capacitor between vin and a or h.
+     - row ``video_feedthrough`` (project, every corner, on the extracted core): -0.0019 mV at
+       tt and -0.027 mV at ss_hot; fault ``acc_core_tee_signal_outside.patch`` (2.75 mV at tt);
+       channel, levels and uniform benches with a seeded pixel stream from the end of blank
+       through the reading
+   * - R14
+     - Matched fingers were drawn in unequal diffusion surroundings: SA/SB of the P pair
+       0.42/18.33 um on the h side against 6.39/12.36 um on the fb side, the N pair 0.42/25.08
+       against 8.64/16.86, the P sources 0.42/0.42 against 0.42/9.89, the N sinks 0.42/0.42
+       against 0.42/5.39. With each finger's measured sa and sb, the channel at tt held
+       -10.53, -7.54 and -4.38 mV at 4.25, 0.5 and 2.375 V, against +0.25, -1.19 and -0.26 mV
+       without them, and all of it came from the buffer's fingers.
+     - high
+     - Every finger of a matched group of the buffer input, and every dummy, is a single-gate
+       island of one geometry (SA = SB = 0.42 um on both sides). The followers keep their
+       mirrored multi-gate islands, whose h and fb sides have the same set of values.
+     - every held-error and offset row on the stress-annotated netlist; the table of measured
+       SA/SB in the layout note, section "Stress geometry"
+   * - R15
+     - The extraction dropped SA and SB, so no row could see R14: with none given the model
+       turns the stress term off.
+     - high
+     - ``make stress-netlist`` measures each finger's sa and sb from the GDS
+       (``tools/stress_geometry.py``) and writes them into Magic's netlist, which both
+       configurations sign off through their ``extracted`` key.
+     - fault ``acc_core_p_pair_finger_at_end.patch`` (one fb-side P-pair finger on the end
+       dummy's diffusion, 6.39/0.42 um) fails ``function_typical`` with -6.52 mV at tt;
+       ``tests/test_stress_geometry.py``
+   * - R18
+     - The history row compared a level after itself with the level after 4.25 V only. At
+       2.375 V the line after 0.5 V moves the other way, and the spread over the three lines
+       was 1.33 mV at ff_hot on the extracted core. On the schematic at ff_hot (tee in place)
+       a held 2.375 V read -1.43 mV after 4.25 V, -0.56 mV after 0.5 V and -0.68 mV after
+       itself, a spread of 0.87 mV, while pb stood 5.4 mV low and nb 7.8 mV high when SW2
+       opened.
+     - medium
+     - The uniform bench adds the line after 0.5 V, and the row takes the spread of the held
+       level over the previous lines. The cause of most of the spread was found to be the
+       h-side P follower, which comes out of cut-off after a 4.25 V line and was still 11 mV
+       from its final source voltage when SW2 opened, 10 ns after the boost ended. The boost
+       now ends at e0 + 10 ns, and the spread at ff_hot fell to 0.28 mV. Holding the h-side
+       source and sink gates at fixed voltages took it only from 0.87 to 0.54 mV before that
+       change, so the bias-line kick is the smaller share (see "Runs behind this table").
+     - row ``uniform_history`` as the spread over after 0.5 V, after itself and after 4.25 V,
+       every corner; ``signoff sim study/study.toml history_probe``
+
 Runs behind this table
 ----------------------
+
+History of a held 2.375 V, R18
+  ``signoff sim study/study.toml history_probe --corner ff_hot`` on the schematic with the tee,
+  a priming line at 4.25 V and then 2.375 V after 4.25 V, 0.5 V after it, 2.375 V after 0.5 V and
+  2.375 V after itself, the video flat at each line's level. The bias-line figures are pb and nb
+  at SW2's opening against their settled values. The fixed-gate variant holds the gates of the
+  h-side source and sink at their ff_hot values (``-D buf_input=study/buf_input_diag.sp``), and
+  the clamped variant puts a cascode and a clamp on every follower source and sink, with their
+  gates at fixed voltages, so that the current devices stay out of deep triode
+  (``history_probe_clamp -D buf_input=study/buf_input_clamp.sp``). Both are diagnostic studies
+  with fixed sources on gates and are not part of the design.
+
+  ========================================== ========= ========= ========= ======== ========== ==========
+  Variant (held error in mV)                 after     after     after     spread   pb after   nb after
+                                             4.25 V    0.5 V     itself             4.25 V     0.5 V
+  ========================================== ========= ========= ========= ======== ========== ==========
+  boost to e0 + 20 ns                        -1.429    -0.557    -0.683    0.872    -5.4 mV    +7.8 mV
+  the same, h-side source and sink fixed     -1.238    -0.777    -0.701    0.537    -2.2 mV    +1.2 mV
+  boost to e0 + 10 ns (committed)            -0.757    -0.477    -0.620    0.280    -5.3 mV    +8.0 mV
+  the same, clamped sources and sinks        -0.706    -0.598    -0.655    0.108    -1.6 mV    +3.4 mV
+  ========================================== ========= ========= ========= ======== ========== ==========
+
+  After a 4.25 V line the h-side P follower's source stood 11 mV above the same node after a
+  2.375 V line when SW2 opened, and fell back over the next 10 ns, which moved the floating h by
+  -0.63 mV through the follower's gate. Ending the boost 10 ns earlier gives the follower 20 ns
+  at its normal current. The bias lines still kick by 5 to 8 mV. The clamps would take that to
+  1.6 to 3.4 mV and the spread to 0.11 mV, but they cost the P follower about 0.2 V of range and
+  need four bias lines of their own, which were not designed, so they are not in the cell.
 
 Residue ledger, R4 and S1
   ``make residues RESIDUE_CORNER=ss_hot``, the channel bench at ss_hot, the corner of the worst

@@ -1,14 +1,18 @@
 .subckt sample_net vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss
 
-* SW1, input to C1, as a tee
-* The tee node is tied to vss while SW1 is off, so the video line, which carries other pixels
-* through the hold, reaches a only through the wiring. Step 4 overwrites the charge of the inner
-* devices, so both halves can be large.
-xsw1vn vin phi1 tee vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ video half, large for the 2.9 ns tracking budget
-xsw1vp vin phi1b tee vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice the n width for mid-scale conductance
-xsw1an tee phi1 a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ C1 half, equal to the video half
-xsw1ap tee phi1b a vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ C1 half, equal to the video half
-xsw1g tee phi1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tee to vss in the hold, 4 kohm; weak so the edge overlap draws little from the video line
+* SW1, input to C1, as two tees
+* Each polarity has its own tee node, tied to the rail that keeps both of its halves off with a
+* reverse gate drive while SW1 is off: the NMOS tee to vdd and the PMOS tee to vss. The video
+* line, which carries other pixels through the hold, then reaches a only through the wiring. A
+* tee held at the other rail would leave the inner device at Vgs = 0, and its leakage at 85 C
+* would take the held level by millivolts over a line. Step 4 overwrites the inner devices'
+* charge, so both halves can be large.
+xsw1vn vin phi1 tee_n vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ video half, large for the 2.9 ns tracking budget
+xsw1an tee_n phi1 a vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ C1 half, equal to the video half
+xsw1vp vin phi1b tee_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twice the n width for mid-scale conductance
+xsw1ap tee_p phi1b a vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ C1 half, equal to the video half
+xsw1gn tee_p phi1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 kohm; weak so the edge overlap draws little from the video line
+xsw1gp tee_n phi1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 4 kohm, as xsw1gn
 
 * SW2, C1 to the hold node
 xsw2n a phi2 h vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries mid-scale conductance, pedestal under 12 mV at 0.5 V

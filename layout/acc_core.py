@@ -45,7 +45,7 @@ SIZE = {
     "xmpkh": (6.75, 9), "xmpkf": (6.75, 9),
     "xmnkh": (2.68, 4.5), "xmnkf": (2.68, 4.5),
     "xsw1vn": (40, 0.5), "xsw1vp": (80, 0.5), "xsw1an": (40, 0.5), "xsw1ap": (80, 0.5),
-    "xsw1g": (1, 1),
+    "xsw1gn": (1, 1), "xsw1gp": (2, 1),
     "xsw2n": (8, 0.5), "xsw2p": (12, 0.5),
     "xsw3n": (1, 0.5), "xsw3p": (1, 0.5),
 }
@@ -174,32 +174,33 @@ N_SINKS = Group("n_sinks", "n", islands=[
     *singles("xmnt", 2, "vss", "tn", "nb"),
     Island("xmnb", 1, "vss snh", "phi4"),
 ])
-# SW1 is a tee of a video half from vin and a C1 half to a, whose middle node xsw1g holds at
-# vss through the hold. Each half has an island of its own with the tee on the outer columns,
-# so a column held at vss always stands between vin and a. The two video halves meet in the
-# middle of the band, so that the vin track spans no a column, and SW2 ends the N group under
-# the h spine.
+# SW1 is two tees, each a video half from vin and a C1 half to a. The NMOS tee is held at vdd
+# through the hold (xsw1gp) and the PMOS tee at vss (xsw1gn). Each half has an island of its
+# own with its tee on the outer columns, so a column on a quiet rail always stands between vin
+# and a. The two video halves meet in the middle of the band, so that the vin track spans no a
+# column, and SW2 ends the N group under the h spine.
 # SW1 keeps to two fingers of 20 um or more, with a on the shared diffusion, because it stands
 # off 3.75 V through the hold. Fingers under 20 um fall in bins of the kit's 5 V models whose
 # GIDL has a width term, and ngspice's gmin adds about 5 pA on a for every finger.
 SWITCH_P = Group("switch_p", "p", "vdd", islands=[
+    Island("xsw1gp", 1, "vdd tee_n", "phi1"),
     Island("xsw3p", 1, "out a", "phi3b"),
     Island("xsw2p", 2, "a h a", "phi2b phi2b"),
-    Island("xsw1ap", 2, "tee a tee", "phi1b phi1b"),
-    Island("xsw1vp", 2, "tee vin tee", "phi1b phi1b"),
+    Island("xsw1ap", 2, "tee_p a tee_p", "phi1b phi1b"),
+    Island("xsw1vp", 2, "tee_p vin tee_p", "phi1b phi1b"),
 ])
 SWITCH_N = Group("switch_n", "n", islands=[
-    Island("xsw1vn", 2, "tee vin tee", "phi1 phi1"),
-    Island("xsw1an", 2, "tee a tee", "phi1 phi1"),
-    Island("xsw1g", 1, "tee vss", "phi1b"),
+    Island("xsw1vn", 2, "tee_n vin tee_n", "phi1 phi1"),
+    Island("xsw1an", 2, "tee_n a tee_n", "phi1 phi1"),
+    Island("xsw1gn", 1, "tee_p vss", "phi1b"),
     Island("xsw3n", 1, "out a", "phi3"),
     Island("xsw2n", 2, "a h a", "phi2 phi2"),
 ])
 
 # The switch band's upper channel holds vin nearest the group, where no other line crosses
-# it, then a vss shield, the tee and the rest. The video line carries other pixels through
+# it, then a vss shield, the tees and the rest. The video line carries other pixels through
 # the hold, while a is half of the floating hold node.
-VIDEO_ORDER = ["vin", "vss", "tee", "a", "h", "vdd"]
+VIDEO_ORDER = ["vin", "vss", "tee_n", "tee_p", "a", "h", "vdd"]
 
 
 # FLOORPLAN

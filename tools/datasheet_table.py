@@ -4,7 +4,7 @@ import os
 import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-TRANSISTORS = "extracted core, other blocks schematic"
+TRANSISTORS = "extracted core with sa and sb, other blocks schematic"
 
 # ROWS
 # Row, words for the table, the source of its figure, and how the figure is shown.
@@ -13,7 +13,7 @@ ROWS = [
     ("held_error_2v375", "Held error, 2.375 V input, no trim", TRANSISTORS),
     ("held_error_4v25", "Held error, 4.25 V input, no trim", TRANSISTORS),
     ("inl", "Integral nonlinearity, endpoint fit over nine levels", TRANSISTORS),
-    ("offset_sigma", "Output offset sigma at 2.375 V, 30 fixed-seed samples", "extracted core, schematic mismatch"),
+    ("offset_sigma", "Output offset sigma at 2.375 V, 30 fixed-seed samples", "extracted core with sa and sb, schematic mismatch"),
     ("settling", "Settling of a 3.75 V step into the column to 5 mV, from step 6", TRANSISTORS),
     ("phase_margin_column", "Phase margin, 100 pF and 2 kohm column", TRANSISTORS),
     ("phase_margin_1pf", "Phase margin, 1 pF unloaded output", TRANSISTORS),
@@ -22,9 +22,10 @@ ROWS = [
     ("hold_droop", "Hold droop over 50 us, 0.5 V held, video at 4.25 V", TRANSISTORS),
     ("hold_droop_high", "Hold droop over 50 us, 4.25 V held, video at 0.5 V", TRANSISTORS),
     ("uniform_error", "Held error on a uniform field", TRANSISTORS),
-    ("uniform_history", "Held level after itself minus after the far level", TRANSISTORS),
+    ("uniform_history", "Spread of the held level after 0.5 V, after itself and after 4.25 V", TRANSISTORS),
+    ("video_feedthrough", "Held 2.375 V moved by a 3.75 V video step in the hold", TRANSISTORS),
     ("reset_next_line", "Held error of the first line after a reset in step 4", TRANSISTORS),
-    ("model_agreement", "Model against transistors, nine levels, largest difference", "model and extracted core"),
+    ("model_agreement", "Model against transistors, nine levels, largest difference", "model and extracted core with sa and sb"),
 ]
 
 

@@ -177,6 +177,41 @@ takes it like the NMOS charge at 0.5 V. With both changes the uniform-field benc
 row at all five corners on the schematic (worst 0.94 mV at ff_cold,
 `signoff sim study/study.toml uniform_probe -D sample_net=study/sample_net_sw2p12.sp`).
 
+## Change from the reviewed plan: SW1 as a tee, and a shorter boost
+
+SW1 was one CMOS pair from vin to a. The video line carries the next line's pixels while the
+channel holds, and after step 6 a is half of the floating hold node, so any capacitance from vin
+to a moves the held level. The drawn pair faced its vin and a contact columns across every gate
+and put 15.6 fF between them, and a held 2.375 V followed the video by 3.4 mV/V at tt. SW1 is
+therefore a tee:
+
+| Device | Nodes | Size | Role |
+|---|---|---|---|
+| xsw1vn, xsw1vp | vin to tee | 40/0.5 N, 80/0.5 P | video half |
+| xsw1an, xsw1ap | tee to a | 40/0.5 N, 80/0.5 P | C1 half |
+| xsw1g | tee to vss, gate phi1b | 1/1 N | holds the tee at vss while SW1 is off |
+
+The tee doubles SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot on the schematic
+is 63.4 MHz (it was 69.3 MHz), a time constant of 2.5 ns against the 2.9 ns budget. The AC bench
+was not run at the range ends, where one device type carries SW1, and the channel bench's held
+errors at 0.5 and 4.25 V carry whatever tracking is left. SW1's charge still does not
+matter, because step 4 overwrites C1. xsw1g is weak (about 4 kohm), so that the short overlap
+of its turn-off with SW1's turn-on at e0 draws little from the video line, whose previous pixel
+the neighbouring channel has already sampled by then. The row video_feedthrough (a held 2.375 V,
+the video stepping 0.5 to 4.25 V and back after step 6) reads under 0.03 mV at tt and ss_hot on
+the extracted core, and the line benches carry a seeded pixel stream from the end of blank
+through the reading.
+
+The boost of the h-side followers used to end at e1 = e0 + 20 ns, 10 ns before SW2 opens. After
+a 4.25 V line the h-side P follower comes out of cut-off at e0, and when SW2 opened its source
+still stood 11 mV from where it stands after a 2.375 V line. It then settled under the floating
+h, so a held 2.375 V read 0.75 mV lower after 4.25 V than after itself (schematic, ff_hot). The
+sequencer now ends the boost at the falling edge e0 + 10 ns, as the AND of a rising-edge and a
+falling-edge flip-flop, which never change on the same edge. The followers then settle for 20 ns
+at their normal current, and the same spread fell from 0.87 to 0.28 mV. The boost still ends
+after the h step of a full-scale sample has been tracked to about 1 % (the tracking time
+constant is near 2.5 ns).
+
 ## Blocks and ports
 
 Each leaf is one SPICE file in `cells/`. `phase_gen.sp` and `channel.sp` only connect leaves,
@@ -185,7 +220,7 @@ and the matched input devices of the buffer.
 
 | Block | Contents | Ports |
 |---|---|---|
-| sample_net | SW1, SW2, SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
+| sample_net | SW1 as a tee of two CMOS pairs with a shunt to vss, SW2 and SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
 | buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost, drain keep-alive | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
 | acc_core | sample_net and buf_input | vin h fb out phi1..phi4b in1 in2 ip1 ip2 nb pb vdd vss |
 | buf_output | summing loads, unity inverting stage, class-AB output, Miller capacitors | in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss |

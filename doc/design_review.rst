@@ -318,13 +318,14 @@ eased.
        tt and +11.19 mV at ss_hot when the video stepped from 0.5 to 4.25 V (video_feedthrough
        bench on commit d766562). Every bench held the video still from the copy to the reading.
      - high
-     - SW1 is a tee: a video half and a C1 half of SW1's former size, and xsw1g ties the tee
-       node to vss while SW1 is off. The tee columns stand between vin and a, and a vss track
+     - SW1 is two tees: for each polarity a video half and a C1 half of SW1's former size, with
+       the NMOS tee held at vdd and the PMOS tee at vss while SW1 is off, so that every half
+       keeps a reverse gate drive. The tee columns stand between vin and a, and a vss track
        separates their tracks. Magic extracts no capacitor between vin and a or h.
-     - row ``video_feedthrough`` (project, every corner, on the extracted core): -0.0019 mV at
-       tt and -0.027 mV at ss_hot; fault ``acc_core_tee_signal_outside.patch`` (2.75 mV at tt);
-       channel, levels and uniform benches with a seeded pixel stream from the end of blank
-       through the reading
+     - row ``video_feedthrough`` (project, every corner, on the extracted core): +0.0003 mV at
+       tt; fault ``acc_core_tee_signal_outside.patch`` (2.75 mV at tt); channel, levels and
+       uniform benches with a seeded pixel stream from the end of blank through the reading;
+       droop rows (a single tee held at vss leaked 22.7 mV at ff_hot)
    * - R14
      - Matched fingers were drawn in unequal diffusion surroundings: SA/SB of the P pair
        0.42/18.33 um on the h side against 6.39/12.36 um on the fb side, the N pair 0.42/25.08
@@ -351,7 +352,7 @@ eased.
    * - R18
      - The history row compared a level after itself with the level after 4.25 V only. At
        2.375 V the line after 0.5 V moves the other way, and the spread over the three lines
-       was 1.33 mV at ff_hot on the extracted core. On the schematic at ff_hot (tee in place)
+       was 1.33 mV at ff_hot on the extracted core. On the schematic at ff_hot (with a tee in SW1)
        a held 2.375 V read -1.43 mV after 4.25 V, -0.56 mV after 0.5 V and -0.68 mV after
        itself, a spread of 0.87 mV, while pb stood 5.4 mV low and nb 7.8 mV high when SW2
        opened.
@@ -370,7 +371,8 @@ Runs behind this table
 ----------------------
 
 History of a held 2.375 V, R18
-  ``signoff sim study/study.toml history_probe --corner ff_hot`` on the schematic with the tee,
+  ``signoff sim study/study.toml history_probe --corner ff_hot`` on the schematic with SW1 as a
+  single tee,
   a priming line at 4.25 V and then 2.375 V after 4.25 V, 0.5 V after it, 2.375 V after 0.5 V and
   2.375 V after itself, the video flat at each line's level. The bias-line figures are pb and nb
   at SW2's opening against their settled values. The fixed-gate variant holds the gates of the

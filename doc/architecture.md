@@ -148,7 +148,7 @@ onto C1, so compensation keeps it. We therefore added a fourth phase. The sequen
 s1 at e0 and drops it at the next falling edge, 10 ns later; its level shifter and driver give
 phi4 and phi4b, and switched current sources in buf_input boost both h-side followers while phi4
 is high. The boost ends 20 ns before SW2 opens, so the followers settle at their normal current
-first (see "Change from the reviewed plan: SW1 as a tee, and a shorter boost"). The
+first (see "Change from the reviewed plan: SW1 as two tees, and a shorter boost"). The
 ports of sequencer, phase_gen, acc_core and buf_input carry the new phase. The fb-side followers
 are not boosted. The boost draws about 100 uA in each follower for 10 ns a line, about 1.5 uW at
 5 V on a 6 us line, and the boost devices are off during the copy, so they add nothing to the
@@ -177,29 +177,38 @@ takes it like the NMOS charge at 0.5 V. With both changes the uniform-field benc
 row at all five corners on the schematic (worst 0.94 mV at ff_cold,
 `signoff sim study/study.toml uniform_probe -D sample_net=study/sample_net_sw2p12.sp`).
 
-## Change from the reviewed plan: SW1 as a tee, and a shorter boost
+## Change from the reviewed plan: SW1 as two tees, and a shorter boost
 
 SW1 was one CMOS pair from vin to a. The video line carries the next line's pixels while the
 channel holds, and after step 6 a is half of the floating hold node, so any capacitance from vin
 to a moves the held level. The drawn pair faced its vin and a contact columns across every gate
 and put 15.6 fF between them, and a held 2.375 V followed the video by 3.4 mV/V at tt. SW1 is
-therefore a tee:
+therefore two tees, one for each polarity:
 
 | Device | Nodes | Size | Role |
 |---|---|---|---|
-| xsw1vn, xsw1vp | vin to tee | 40/0.5 N, 80/0.5 P | video half |
-| xsw1an, xsw1ap | tee to a | 40/0.5 N, 80/0.5 P | C1 half |
-| xsw1g | tee to vss, gate phi1b | 1/1 N | holds the tee at vss while SW1 is off |
+| xsw1vn, xsw1an | vin to tee_n to a | 40/0.5 N each | NMOS video half and C1 half |
+| xsw1vp, xsw1ap | vin to tee_p to a | 80/0.5 P each | PMOS video half and C1 half |
+| xsw1gp | tee_n to vdd, gate phi1 | 2/1 P | holds tee_n at vdd while SW1 is off |
+| xsw1gn | tee_p to vss, gate phi1b | 1/1 N | holds tee_p at vss while SW1 is off |
 
-The tee doubles SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot on the schematic
+Each tee is held at the rail that keeps both of its halves off with a reverse gate drive, as the
+single pair was: an NMOS half then has its source on vin or a, never below 0.5 V, with its gate
+at 0 V. A first version with one tee held at vss left the NMOS C1 half at Vgs = 0, and the hold
+droop at ff_hot grew from 0.47 to 22.7 mV over 50 us at 4.25 V (failure note "Leakage of a tee
+held at the wrong rail").
+
+The tees double SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot on the schematic
 is 63.4 MHz (it was 69.3 MHz), a time constant of 2.5 ns against the 2.9 ns budget. The AC bench
 was not run at the range ends, where one device type carries SW1, and the channel bench's held
 errors at 0.5 and 4.25 V carry whatever tracking is left. SW1's charge still does not
-matter, because step 4 overwrites C1. xsw1g is weak (about 4 kohm), so that the short overlap
-of its turn-off with SW1's turn-on at e0 draws little from the video line, whose previous pixel
-the neighbouring channel has already sampled by then. The row video_feedthrough (a held 2.375 V,
-the video stepping 0.5 to 4.25 V and back after step 6) reads under 0.03 mV at tt and ss_hot on
-the extracted core, and the line benches carry a seeded pixel stream from the end of blank
+matter, because step 4 overwrites C1. The shunts are weak (about 4 kohm), so that the short
+overlap of their turn-off with SW1's turn-on at e0 draws little from the video line, whose
+previous pixel the neighbouring channel has already sampled by then. The tee nodes' charge, a
+rail's worth on about 0.1 pF, reaches vin and a at e0 and is tracked out with the previous held
+level on C1. The row video_feedthrough (a held 2.375 V,
+the video stepping 0.5 to 4.25 V and back after step 6) reads under 0.001 mV at tt on the
+extracted core, and the line benches carry a seeded pixel stream from the end of blank
 through the reading.
 
 The boost of the h-side followers used to end at e1 = e0 + 20 ns, 10 ns before SW2 opens. After
@@ -220,7 +229,7 @@ and the matched input devices of the buffer.
 
 | Block | Contents | Ports |
 |---|---|---|
-| sample_net | SW1 as a tee of two CMOS pairs with a shunt to vss, SW2 and SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
+| sample_net | SW1 as two tees (NMOS and PMOS) with their shunts, SW2 and SW3 as CMOS pairs, C1 and C2 | vin a h out phi1 phi1b phi2 phi2b phi3 phi3b vdd vss |
 | buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost, drain keep-alive | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
 | acc_core | sample_net and buf_input | vin h fb out phi1..phi4b in1 in2 ip1 ip2 nb pb vdd vss |
 | buf_output | summing loads, unity inverting stage, class-AB output, Miller capacitors | in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss |

@@ -1,6 +1,6 @@
 # acc_core layout
 
-acc_core holds the sampling network (SW1 to SW3, C1 and C2) and the buffer's input stage. It is drawn by `layout/acc_core.py` with `klayout.db` on the kit's layers, and `make layout` writes `build/layout/acc_core.gds`. signoff gives acc_core.area_um2 = 51063 (50052 before SW1 became a tee and the matched fingers single-gate islands) (run `signoff run signoff/acc_core.toml`, verdict SIGNOFF PASS, with DRC in KLayout and Magic, LVS in Magic and netgen, capacitance-only extraction, the balance row at three corners and the layout fault).
+acc_core holds the sampling network (SW1 to SW3, C1 and C2) and the buffer's input stage. It is drawn by `layout/acc_core.py` with `klayout.db` on the kit's layers, and `make layout` writes `build/layout/acc_core.gds`. signoff gives acc_core.area_um2 = 51063 (50052 before SW1 became two tees and the matched fingers single-gate islands) (run `signoff run signoff/acc_core.toml`, verdict SIGNOFF PASS, with DRC in KLayout and Magic, LVS in Magic and netgen, capacitance-only extraction, the balance row at three corners and the layout fault).
 
 ![acc_core layout](plots/acc_core_layout.png)
 
@@ -26,12 +26,12 @@ The h tracks of the two follower gate channels span both outer islands, so they 
 | 6 | N keep-alive | xmnkh, xmnkf: 2 x 1.34/4.5 each | A B B A in single-gate islands with dummy islands, beside the P diodes they feed |
 | 7 | P pair | xmpph, xmppf: 2 x 11/5.5 each | A B B A in single-gate islands, common source tp, dummy islands, vdd well |
 | 8 | N sinks | xmnsh, xmnsf: 2 x 6.7/4.5 each; xmnt 2 x 8.1/4.5; xmnb 0.42/1.5 | A B B A in single-gate islands with dummy islands; tail and boost in the same ring |
-| switches | P switches | xsw3p 1/0.5, xsw2p 2 x 6/0.5, xsw1ap and xsw1vp 2 x 40/0.5 each | vdd well, under the array; SW1's video half at the right end, next to the N group's video half; SW3's out column leads down to the gate channel |
-| switches | N switches | xsw1vn and xsw1an 2 x 20/0.5 each, xsw1g 1/1, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end; SW3's out column leads down to the gate channel |
+| switches | P switches | xsw1gp 2/1, xsw3p 1/0.5, xsw2p 2 x 6/0.5, xsw1ap and xsw1vp 2 x 40/0.5 each | vdd well, under the array; SW1's video half at the right end, next to the N group's video half; SW3's out column leads down to the gate channel |
+| switches | N switches | xsw1vn and xsw1an 2 x 20/0.5 each, xsw1gn 1/1, xsw3n 1/0.5, xsw2n 2 x 4/0.5 | right of the P switches, ending under the h spine, SW2 at the right end; SW3's out column leads down to the gate channel |
 
 The h track of the switch band runs from the P group's SW2 to the spine, over the N group's SW1 and SW3. SW3's out columns therefore lead down to a track in the gate channel, which holds no h, and never pass under the h track.
 
-SW1 is a tee (see "Video line" below). Each half has an island of its own with the tee on the outer columns and vin or a on the shared inner diffusion, so a column on the tee, which xsw1g holds at vss through the hold, stands between vin and a in every island. The two video halves meet in the middle of the band, so that the vin track spans no a column. The switch band's upper channel holds, from the group outwards, vin, a vss shield track that reaches 1 um past both ends of the vin track, the tee, a, h and vdd, and no other net's line crosses vin.
+SW1 is two tees (see "Video line" below). Each half has an island of its own with its tee on the outer columns and vin or a on the shared inner diffusion, so a column on a tee, which its shunt holds on a quiet rail through the hold, stands between vin and a in every island. The two video halves meet in the middle of the band, so that the vin track spans no a column. The PMOS shunt xsw1gp stands at the left end of the P group and the NMOS shunt xsw1gn after the C1 half in the N group. The switch band's upper channel holds, from the group outwards, vin, a vss shield track that reaches 1 um past both ends of the vin track, tee_n, tee_p, a, h and vdd, and no other net's line crosses vin.
 
 Every finger of a matched group of the buffer input stands on a single-gate island of its own, and the islands of one group have one geometry, so every finger sees the same diffusion on both sides of its gate (see "Stress geometry" below). The tails and the gm-control devices are split into single-gate islands of the same kind. Only the followers keep multi-gate islands, because each h-side island has an fb-side twin of the same shape.
 
@@ -53,12 +53,12 @@ The pattern is symmetric about the centre unit, so C1, C2 and the trim unit shar
 
 ## Wiring on the sensitive nets
 
-The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth has fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section). The fifth has SW1 in two fingers for each device (see the section on hold droop), which changes only a and h. The sixth adds the P follower dummies in their own vdd wells. The seventh is the committed layout, with SW1 as a tee and every matched finger on a single-gate island.
+The table sums every extracted capacitor on each net, coupling included (`signoff extract signoff/acc_core.toml acc_core`, then `python3 tools/wiring.py build/extracted/acc_core.spice`). The first column is the layout with full-width tracks and spines, and the second the mirrored bands as first drawn, with the source clamps of the buffer input. The third has no clamps, and h and fb on their own spans. The fourth has fb crossing h on met4 over a vss plate and the tails moved right of the followers (see the next section). The fifth has SW1 in two fingers for each device (see the section on hold droop), which changes only a and h. The sixth adds the P follower dummies in their own vdd wells. The seventh is the committed layout, with SW1 as two tees and every matched finger on a single-gate island.
 
-| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | fb over a plate (fF) | Two-finger SW1 (fF) | Follower dummies (fF) | Tee, single-gate islands (fF) | Target (fF) |
+| Net | Full-width tracks (fF) | Mirrored bands (fF) | Own h and fb spans (fF) | fb over a plate (fF) | Two-finger SW1 (fF) | Follower dummies (fF) | Tees, single-gate islands (fF) | Target (fF) |
 |---|---|---|---|---|---|---|---|---|
-| a | 282.2 | 187.2 | 193.1 | 193.3 | 207.2 | 207.2 | 210.5 | 120 |
-| h | 295.5 | 214.2 | 193.1 | 195.2 | 201.9 | 202.0 | 204.5 | 120 |
+| a | 282.2 | 187.2 | 193.1 | 193.3 | 207.2 | 207.2 | 211.5 | 120 |
+| h | 295.5 | 214.2 | 193.1 | 195.2 | 201.9 | 202.0 | 204.7 | 120 |
 | fb | 84.5 | 35.0 | 25.8 | 25.2 | 25.2 | 25.2 | 25.2 | 60 |
 | sph | 255.1 | 117.6 | 98.1 | 97.8 | 97.8 | 97.7 | 98.0 | 40 |
 | spf | 227.5 | 112.9 | 98.7 | 96.4 | 96.4 | 96.4 | 95.8 | 40 |
@@ -78,7 +78,7 @@ The table sums every extracted capacitor on each net, coupling included (`signof
 | dnh - dnf | -2.0 | -0.7 | -0.5 | -1.1 | -1.1 | -1.1 | 0.0 | +-3 |
 | worst h side to fb side | 4.42 (snh to snf) | 3.67 (snh to snf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 3.43 (sph to spf) | 2.08 (sph to spf) | 2 |
 
-The tee and the single-gate islands added 3.3 fF to a and 2.5 fF to h, and 4.4 fF to tp, 2.5 fF to tn and about 1 fF to each pair output, because the split islands carry more contact columns. The worst coupling between the sides fell from 3.43 to 2.08 fF (sph to spf). snh - snf is +3.3 fF, 0.3 fF over its target.
+The tees and the single-gate islands added 4.3 fF to a and 2.7 fF to h, and 4.4 fF to tp, 2.5 fF to tn and about 1 fF to each pair output, because the split islands carry more contact columns. The worst coupling between the sides fell from 3.43 to 2.08 fF (sph to spf). snh - snf is +3.3 fF, 0.3 fF over its target.
 
 The follower dummies left fb and spf unchanged to within 1 aF. sph lost 0.15 fF (0.62 fF less to vss and 0.47 fF more to vdd), which takes sph - spf from +1.5 to +1.3 fF. h gained 0.008 fF, which the table rounds from 201.9 to 202.0 fF. Its capacitance to vdd grew by 0.038 fF and its capacitance to vss fell by 0.030 fF, and both are quiet supplies while h floats. A trial with 6 um instead of 3 um between the dummy wells and the outer follower wells still gave h 0.007 fF more, so the gap was left at 3 um. tp gained 0.34 fF and tn 0.09 fF, and neither was traced to its shapes.
 
@@ -91,7 +91,7 @@ The longer SW1 fingers added 13.9 fF to a (5.4 fF of it to h, 2.9 fF to vdd and 
 
 ### Coupling onto h
 
-h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb, the fb-side follower nodes, the tails and out move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The table gives what is left in the two later layouts (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between h and the net in `build/extracted/acc_core.spice`). The committed column was extracted again with the P follower dummies in place, and again with the tee and the single-gate islands, and no figure in it moved. A blank is a pair that the extraction does not report.
+h floats from SW2 opening to the end of the copy, while the output slews from the previous held level to the new one, and fb, the fb-side follower nodes, the tails and out move with it by up to 3.75 V. A femtofarad from such a node to h moves h by about 1.6 mV for a full-scale step. In the mirrored bands as first drawn, h coupled 3.3 fF to fb, 1.1 fF to dnf, 1.2 fF to tp and 0.3 fF to tn. The table gives what is left in the two later layouts (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between h and the net in `build/extracted/acc_core.spice`). The committed column was extracted again with the P follower dummies in place, and again with the tees and the single-gate islands, and no figure in it moved. A blank is a pair that the extraction does not report.
 
 | Net | Own h and fb spans (fF) | Committed (fF) | Where it was |
 |---|---|---|---|
@@ -106,15 +106,15 @@ h floats from SW2 opening to the end of the copy, while the output slews from th
 
 The shapes were found with Magic's extraction of variants of the GDS, each with the shapes of one layer in one box removed, and with klayout.db Regions of the h and fb nets (overlaps, and shapes within Magic's 8 um coupling halo). Of the 0.098 fF left, about 0.036 fF (to fb and spf together) is the met4 strap that feeds h from the array, which passes within 8 um of the fb track and the left fb well. The rest was not traced further. The P followers' gate channel also lacked its vss shield track, because only tracks with pins were drawn, and its share was not measured on its own.
 
-The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.1 fF to snh and 2.0 fF to dnh) does no harm, because those nodes follow h itself. The 20.7 fF from a to h (13.8 fF before SW1 was redrawn in two fingers, 19.2 fF before the tee) moves h by about 14 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
+The coupling to the h-side nodes (8.0 fF to sph, 4.0 fF to dph, 2.1 fF to snh and 2.0 fF to dnh) does no harm, because those nodes follow h itself. The 20.7 fF from a to h (13.8 fF before SW1 was redrawn in two fingers, 19.2 fF before the tees) moves h by about 14 mV while a follows vin between SW1 opening and the copy, and the copy returns a to the held level, so it leaves no net drift.
 
 ## Video line
 
 The video line carries other pixels while the channel holds, and after step 6 a is half of the floating hold node. A capacitance C from vin to a or h therefore moves the held level by about C / 4.65 pF of every video step. The previous drawing put 15.6 fF between vin and a (3.4 mV per volt of video at tt, failure note "Video line coupled into the held level").
 
-In the committed drawing Magic extracts no capacitor between vin and a or between vin and h; the smallest capacitor it reports anywhere in acc_core is 1.1 aF (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between the two nets in `build/extracted/acc_core.spice`). vin couples 12.5 fF to the tee node and the tee node 16.0 fF to a. xsw1g holds the tee node at vss through the hold, so neither reaches the held level. The row video_feedthrough measures what is left (a held 2.375 V, the video stepping 0.5 to 4.25 V and back): -0.0019 and -0.0015 mV at tt and -0.027 and -0.025 mV at ss_hot (`signoff sim signoff/jacaranda.toml video_feedthrough --corner tt,ss_hot`). The two steps read the same sign, so these figures are the hold's slow drift between the windows rather than the video.
+In the committed drawing Magic extracts no capacitor between vin and a or between vin and h; the smallest capacitor it reports anywhere in acc_core is 1.1 aF (`signoff extract signoff/acc_core.toml acc_core`, every capacitor between the two nets in `build/extracted/acc_core.spice`). vin couples 5.5 fF to tee_n and 7.0 fF to tee_p, and the tees 7.2 and 10.3 fF to a. The shunts hold tee_n at vdd and tee_p at vss through the hold, so none of it reaches the held level. The row video_feedthrough measures what is left (a held 2.375 V, the video stepping 0.5 to 4.25 V and back): +0.0003 and +0.00002 mV at tt (`signoff sim signoff/jacaranda.toml video_feedthrough --corner tt`). The two steps read the same sign, so these figures are the hold's slow drift between the windows rather than the video.
 
-The fault `tests/faults/acc_core_tee_signal_outside.patch` draws each half with the tee on the shared inner diffusion and vin and a outside. vin then faces a across the gap between the two islands, with 3.45 fF, and video_feedthrough reads 2.75 mV at tt.
+The fault `tests/faults/acc_core_tee_signal_outside.patch` draws each half with its tee on the shared inner diffusion and vin and a outside. vin then faces a across the gap between the two islands, with 3.45 fF, and video_feedthrough reads 2.75 mV at tt.
 
 ## Stress geometry
 
@@ -145,11 +145,11 @@ The balance row uses `benches/balance.sp` on the extracted core. The buffer runs
 
 | Corner | C1 at a (fF) | C2 + Cin at h (fF) | Balance |
 |---|---|---|---|
-| tt | 2335.8 | 2326.2 | +0.41 % |
-| ss_hot | 2618.9 | 2606.5 | +0.47 % |
-| ff_cold | 2072.0 | 2066.4 | +0.27 % |
+| tt | 2336.7 | 2326.5 | +0.44 % |
+| ss_hot | 2619.8 | 2606.7 | +0.50 % |
+| ff_cold | 2072.9 | 2066.7 | +0.30 % |
 
-The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above. The P follower dummies moved none of its figures at the precision shown, so the trim was kept. The tee and the single-gate islands added about 3 fF to each side, which moved the balance by +0.03 to +0.04 % (the table, from `signoff run signoff/acc_core.toml` on the committed layout), so the trim was kept again. The balance is taken on the stress-annotated netlist, and sa and sb moved it by less than 0.001 %.
+The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above. The P follower dummies moved none of its figures at the precision shown, so the trim was kept. The tees and the single-gate islands added about 4 fF to a and 3 fF to h, which moved the balance by +0.06 to +0.07 % (the table, from `signoff run signoff/acc_core.toml` on the committed layout), so the trim was kept again. The balance is taken on the stress-annotated netlist, and sa and sb moved it by less than 0.001 %.
 
 ## Channel on the drawn core
 

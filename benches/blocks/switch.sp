@@ -14,7 +14,7 @@ rbias ibias_src ibias 1k
 .param e0=1u
 
 * SWITCH TIMING
-* As the sequencer sets it from e0: SW1 and the boost on at e0, the boost off at +20 ns, SW2 off at
+* As the sequencer sets it from e0: SW1 and the boost on at e0, the boost off at +10 ns, SW2 off at
 * +30 ns, SW1 off at +40 ns, SW3 on from +100 ns to +2.6 us, SW2 on at +3.8 us. Before e0 the
 * channel holds the previous level, taken through SW1 and SW2 at the start.
 .param ts=0.1n
@@ -24,8 +24,8 @@ vs2 s2_src 0 pwl(0 {vddl} {e0+30n} {vddl} {e0+30n+ts} 0 {e0+3.8u} 0 {e0+3.8u+ts}
 vs2n s2n_src 0 pwl(0 0 {e0+30n} 0 {e0+30n+ts} {vddl} {e0+3.8u} {vddl} {e0+3.8u+ts} 0)
 vs3 s3_src 0 pwl(0 0 {e0+100n} 0 {e0+100n+ts} {vddl} {e0+2.6u} {vddl} {e0+2.6u+ts} 0)
 vs3n s3n_src 0 pwl(0 {vddl} {e0+100n} {vddl} {e0+100n+ts} 0 {e0+2.6u} 0 {e0+2.6u+ts} {vddl})
-vs4 s4_src 0 pwl(0 0 {e0} 0 {e0+ts} {vddl} {e0+20n} {vddl} {e0+20n+ts} 0)
-vs4n s4n_src 0 pwl(0 {vddl} {e0} {vddl} {e0+ts} 0 {e0+20n} 0 {e0+20n+ts} {vddl})
+vs4 s4_src 0 pwl(0 0 {e0} 0 {e0+ts} {vddl} {e0+10n} {vddl} {e0+10n+ts} 0)
+vs4n s4n_src 0 pwl(0 {vddl} {e0} {vddl} {e0+ts} 0 {e0+10n} 0 {e0+10n+ts} {vddl})
 rs1 s1_src s1 50
 rs1n s1n_src s1n 50
 rs2 s2_src s2 50

@@ -7,7 +7,7 @@ second capacitor, and drives a 100 pF, 2 kohm column line. Its main figure is th
 no trim.
 
 ```
- vin --200R--+--SW1--+ a (C1) --SW2--+ h (C2)
+ vin --200R--+--SW1--+ a (C1) --SW2--+ h (C2)      SW1: two tees, held on the rails while off
              |       |               |
              |       +--SW3----------|---------+
              |                       v         |
@@ -27,8 +27,9 @@ The datasheet is `doc/datasheet.md`. The blocks, ports and budgets are in `doc/a
 
 The figures come from one CI run, `bash .ci/run` on a fresh clone of commit f51245c, which runs
 `signoff run` on `signoff/acc_core.toml` and on `signoff/jacaranda.toml`, both SIGNOFF PASS.
-acc_core, the sampling network with the buffer's input stage, is simulated from its drawn and extracted netlist (capacitance
-only) in every bench. buf_output, bias_mirror, the phase generator and the sequencer's kit cells
+acc_core, the sampling network with the buffer's input stage, is simulated in every bench from its drawn and extracted
+netlist (capacitance only), with each finger's sa and sb measured from the drawing (`make stress-netlist`), so that the
+kit's layout-stress terms see the drawn diffusions. buf_output, bias_mirror, the phase generator and the sequencer's kit cells
 are simulated from their schematics with estimated wire loads. Only model_agreement involves the
 real-number model, which it compares with the transistors at the nine levels.
 Margin is the distance from the worst figure to the limit.
@@ -67,8 +68,23 @@ The project's own rows, from the same run:
 | hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.330 mV | ff_hot | 0.67 mV |
 | balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.445 % | ss_hot | 0.56 % |
 
-The drawn core passes DRC (KLayout and Magic) and LVS (53 devices and 20 ports match), and its
-layout fault (a C1 unit left off its bus) is caught by LVS. Its floorplan, wiring and coupling
+The drawn core passes DRC (KLayout and Magic) and LVS (57 devices and 20 ports match), and its
+layout fault (a C1 unit left off its bus) is caught by LVS. The planted faults of
+`signoff/jacaranda.toml` are caught by their rows:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `sw2_rising_edge.patch` | SW2's flip-flop on the rising edge | sequencer_bench |
+| `sw2_pmos_gate.patch` | one finger of SW2's PMOS on phi2 | function_typical |
+| `sw2_nmos_length.patch` | SW2's NMOS at 5 um gate length | function_typical |
+| `acc_core_p_pair_finger_at_end.patch` | one fb-side P-pair finger on the end dummy's diffusion (sa 6.39 um) | function_typical |
+| `acc_core_tee_signal_outside.patch` | SW1's halves with vin and a on the outer columns, facing across the island gap | video_feedthrough |
+
+`tests/faults/sw1_shunt_phase.patch` (the tees' shunts on the other phase, so the tees float
+through the hold) is a listed miss and is not planted: on the single tee of an earlier drawing it
+moved the held level by at most 0.96 mV, inside the 1 mV video_feedthrough row.
+
+Its floorplan, wiring and coupling
 are in `doc/layout.md`.
 
 ![acc_core layout](doc/plots/acc_core_layout.png)
@@ -100,6 +116,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws acc_core (`layout/acc_core.py`) into `build/layout/acc_core.gds`; part of `make all` |
+| `make stress-netlist` | Magic's netlist of the drawn core with each finger's sa and sb from the GDS (`tools/stress_geometry.py`), `build/extracted/acc_core_stress.spice`, which both configurations sign off; part of `make all` |
 | `make layout-plot` | `doc/plots/acc_core_layout.png` from that GDS |
 | `make residues` | held-error ledger of the channel bench at `RESIDUE_CORNER` (ss_hot by default) |
 | `make history-probe` | what moves under the floating h on a uniform field, at `HISTORY_CORNER` |

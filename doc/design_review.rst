@@ -367,6 +367,56 @@ eased.
      - row ``uniform_history`` as the spread over after 0.5 V, after itself and after 4.25 V,
        every corner; ``signoff sim study/study.toml history_probe``
 
+Review of SW1's tee and the shorter boost
+----------------------------------------
+
+The change to SW1 (first a single tee held at vss) and the boost's earlier end were read by one
+reviewer with no part in them, who ran short decks on the schematic and the extracted core.
+Its written report had not arrived when this table was written, so the table holds the findings
+that its runs show, each checked here. A finding that it may still report is not in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The single tee held at vss left the NMOS C1 half at Vgs = 0 through the hold. SW1's
+       leakage out of a held 4.25 V with the video at 0.5 V was -2343 pA at ff_hot, -489 pA at
+       ss_hot and -37 pA at tt, against -8.2, -8.6 and -3.6 pA for the single pair before
+       (a deck holding a at each level with SW1 off). hold_droop_high read 22.7 mV at ff_hot.
+     - high
+     - Two tees: the NMOS tee is held at vdd and the PMOS tee at vss, so both inner halves keep
+       a reverse gate drive, as the single pair had (failure note "Leakage of a tee held at the
+       wrong rail").
+     - rows ``hold_droop`` and ``hold_droop_high``: 0.466 and 0.330 mV at ff_hot in the CI run
+       of a66a186
+   * - T2
+     - The model's switch block run (``benches/blocks/switch.sp``) still ended the boost at
+       e0 + 20 ns, so the model's parameters came from another sequence than the transistors':
+       agree_mv read 2.31 mV at ff_hot against the 1.5 mV row.
+     - medium
+     - The block run ends the boost at e0 + 10 ns, as the sequencer does.
+     - row ``model_agreement``: 0.17 mV at ff_hot and ss_hot (``signoff sim
+       signoff/jacaranda.toml levels``), 0.182 mV at worst in the CI run of a66a186
+   * - T3
+     - The tracking time constant at the hold node exceeds the 2.9 ns budget at the upper end
+       of the range at ss_hot on the extracted core: 2.90 ns at 2.75 V, 3.52 ns at 3.25 V,
+       3.58 ns at 3.75 V and 3.22 ns at 4.25 V (AC with SW1 and SW2 held on, nine levels). At
+       2.375 V it is 2.72 ns, where the track row reads 58.4 MHz. At ss_cold the worst is
+       2.98 ns.
+     - medium
+     - Not fixed. The budget was set for 0.3 mV of a 3.75 V step in 28 ns, and the held-error
+       rows at 4.25 V after a 0.5 V line meet 5 mV with 4.19 mV of margin at ss_hot, so the
+       large-signal settling does not follow the small-signal figure. Wider C1 halves would
+       shorten it at the cost of the a-side junction capacitance and the balance trim.
+     - channel bench at every corner (``held_error_4v25``); the budget stays open in the
+       architecture's budget table
+
 Runs behind this table
 ----------------------
 

@@ -25,48 +25,56 @@ The datasheet is `doc/datasheet.md`. The blocks, ports and budgets are in `doc/a
 
 ## Results
 
-The figures come from one CI run, `bash .ci/run` on a fresh clone of commit f51245c, which runs
-`signoff run` on `signoff/acc_core.toml` and on `signoff/jacaranda.toml`, both SIGNOFF PASS.
-acc_core, the sampling network with the buffer's input stage, is simulated in every bench from its drawn and extracted
-netlist (capacitance only), with each finger's sa and sb measured from the drawing (`make stress-netlist`), so that the
-kit's layout-stress terms see the drawn diffusions. buf_output, bias_mirror, the phase generator and the sequencer's kit cells
-are simulated from their schematics with estimated wire loads. Only model_agreement involves the
-real-number model, which it compares with the transistors at the nine levels.
-Margin is the distance from the worst figure to the limit.
+The figures come from one CI run, `bash .ci/run` on a fresh clone of commit a66a186 with an empty
+HOME, which runs `signoff run` on `signoff/acc_core.toml` and on `signoff/jacaranda.toml`, both
+SIGNOFF PASS. acc_core, the sampling network with the buffer's input stage, is simulated in every
+bench from its drawn and extracted netlist (capacitance only), with each finger's sa and sb
+measured from the drawing (`make stress-netlist`), so that the kit's layout-stress terms see the
+drawn diffusions. buf_output, bias_mirror, the phase generator and the sequencer's kit cells are
+simulated from their schematics with estimated wire loads. The channel, levels and uniform
+benches read the held level while the video carries a seeded pixel stream, from the end of blank
+through the reading. Only model_agreement involves the real-number model, which it compares with
+the transistors at the nine levels. Margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| function_typical | within 5 mV | -1.194 mV | tt | 3.81 mV |
-| function_corners | within 5 mV | -1.653 mV | ss_hot | 3.35 mV |
-| held_error_0v5 | within 5 mV | -1.653 mV | ss_hot | 3.35 mV |
-| held_error_2v375 | within 5 mV | -1.015 mV | ss_hot | 3.99 mV |
-| held_error_4v25 | within 5 mV | -0.861 mV | ff_hot | 4.14 mV |
-| inl | at most 5.6 mV | 1.649 mV | ss_hot | 3.95 mV |
-| offset_sigma | at most 4 mV | 3.245 mV | tt, 30 samples | 0.75 mV |
-| settling | at most 5 us | 0.187 us | ss_hot | 4.81 us |
-| phase_margin_column | at least 55 deg | 58.6 deg | ff_hot | 3.6 deg |
-| phase_margin_1pf | at least 55 deg | 68.8 deg | ff_cold | 13.8 deg |
-| power | at most 1 mW | 0.691 mW | tt | 0.309 mW |
-| tracking_bw (stretch) | at least 40 MHz | 68.6 MHz | ss_hot | 28.6 MHz |
-| hold_droop (stretch) | at most 1 mV | 0.467 mV | ff_hot | 0.53 mV |
-| model_agreement | within 1.5 mV | 0.332 mV | ff_hot | 1.17 mV |
+| function_typical | within 5 mV | -0.418 mV | tt | 4.58 mV |
+| function_corners | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
+| held_error_0v5 | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
+| held_error_2v375 | within 5 mV | +0.713 mV | ff_hot | 4.29 mV |
+| held_error_4v25 | within 5 mV | -0.811 mV | ss_hot | 4.19 mV |
+| inl | at most 5.6 mV | 0.776 mV | ss_cold | 4.82 mV |
+| offset_sigma | at most 4 mV | 2.669 mV | tt, 30 samples | 1.33 mV |
+| settling | at most 5 us | 0.188 us | ss_hot | 4.81 us |
+| phase_margin_column | at least 55 deg | 58.7 deg | ff_hot | 3.7 deg |
+| phase_margin_1pf | at least 55 deg | 69.0 deg | ff_cold | 14.0 deg |
+| power | at most 1 mW | 0.689 mW | tt | 0.311 mW |
+| tracking_bw (stretch) | at least 40 MHz | 58.4 MHz | ss_hot | 18.4 MHz |
+| hold_droop (stretch) | at most 1 mV | 0.466 mV | ff_hot | 0.53 mV |
+| model_agreement | within 1.5 mV | 0.182 mV | ff_cold | 1.32 mV |
 | sequencer_bench (failed checks) | 0 | 0 | tt | |
 | sequencer_reset (unknown outputs) | 0 | 0 | tt | |
 | flow_drc | 0 | 0 | flow | |
 | flow_antenna | 0 | 0 | flow | |
-| flow_setup_slack (slow and fast, 5 % derate) | at least 0 | 3.960 ns | slow | 3.960 ns |
-| flow_hold_slack (slow and fast, 5 % derate) | at least 0 | 0.099 ns | fast | 0.099 ns |
+| flow_setup_slack (slow and fast, 5 % derate) | at least 0 | 3.946 ns | slow | 3.946 ns |
+| flow_hold_slack (slow and fast, 5 % derate) | at least 0 | 0.135 ns | fast | 0.135 ns |
+
+offset_sigma is judged on the stress-annotated extracted core. The schematic gave 3.77 mV at tt
+(`signoff sim signoff/jacaranda.toml offset --schematic --corner tt`, run on the single-tee SW1
+before the second tee was added, 30 samples). The extracted netlist splits every device into its
+drawn fingers, each with a mismatch draw of its own, and this was not broken down further.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| uniform_error (uniform field, each level after the far level and after itself) | within 5 mV | -1.995 mV | ss_hot | 3.00 mV |
-| uniform_history (held after itself minus after the far level) | within 1 mV | +0.894 mV | ff_cold | 0.11 mV |
+| uniform_error (uniform field, each level after 0.5 V, after itself and after 4.25 V) | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
+| uniform_history (spread of a level's held values over those previous lines) | at most 1 mV | 0.631 mV | tt | 0.37 mV |
+| video_feedthrough (held 2.375 V moved by a 3.75 V video step in the hold) | within 1 mV | -0.001 mV | ss_hot | 1.00 mV |
 | reset_overlap (SW2 and SW3 on together, reset in step 4) | 0 ns | 0 ns | all | 0 |
-| reset_next_line (held error of the line after that reset) | within 5 mV | -1.014 mV | ss_hot | 3.99 mV |
+| reset_next_line (held error of the line after that reset) | within 5 mV | +0.713 mV | ff_hot | 4.29 mV |
 | hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.330 mV | ff_hot | 0.67 mV |
-| balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.445 % | ss_hot | 0.56 % |
+| balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.500 % | ss_hot | 0.50 % |
 
 The drawn core passes DRC (KLayout and Magic) and LVS (57 devices and 20 ports match), and its
 layout fault (a C1 unit left off its bus) is caught by LVS. The planted faults of

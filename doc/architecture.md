@@ -198,10 +198,11 @@ at 0 V. A first version with one tee held at vss left the NMOS C1 half at Vgs = 
 droop at ff_hot grew from 0.47 to 22.7 mV over 50 us at 4.25 V (failure note "Leakage of a tee
 held at the wrong rail").
 
-The tees double SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot on the schematic
-is 63.4 MHz (it was 69.3 MHz), a time constant of 2.5 ns against the 2.9 ns budget. The AC bench
-was not run at the range ends, where one device type carries SW1, and the channel bench's held
-errors at 0.5 and 4.25 V carry whatever tracking is left. SW1's charge still does not
+The tees double SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot is 63.4 MHz on the
+schematic (it was 69.3 MHz) and 58.4 MHz on the extracted core, a time constant of 2.7 ns. Above
+2.75 V at ss_hot the time constant exceeds the 2.9 ns budget, with 3.58 ns at 3.75 V (design
+review, T3). The budget stays open there. The channel bench's held errors at 4.25 V after a 0.5 V
+line carry whatever tracking is left, and meet 5 mV with 4.19 mV of margin. SW1's charge still does not
 matter, because step 4 overwrites C1. The shunts are weak (about 4 kohm), so that the short
 overlap of their turn-off with SW1's turn-on at e0 draws little from the video line, whose
 previous pixel the neighbouring channel has already sampled by then. The tee nodes' charge, a
@@ -261,7 +262,7 @@ ideal source drives an analog block. The power bench runs the synthesised sequen
 | Quantity | Budget | Reason |
 |---|---|---|
 | C1, C2 | 2.0 pF each, C1 = C2 + Cin(2.375 V) | kT/C 45 uV; tracking |
-| Tracking time constant (Rs + R1)(C1 + C2) + R2*C2 | at most 2.9 ns, worst corner and level | 9.4 time constants in 28 ns leave 0.3 mV of a 3.75 V step; about 55 MHz |
+| Tracking time constant (Rs + R1)(C1 + C2) + R2*C2 | at most 2.9 ns, worst corner and level; missed above 2.75 V at ss_hot with SW1's tees (3.58 ns) | 9.4 time constants in 28 ns leave 0.3 mV of a 3.75 V step; about 55 MHz |
 | SW2 pedestal before compensation | at most 12 mV at any level and corner | residues of 0.6 and 0.5 mV |
 | Cin step between 2.375 V and either end | at most 8 % of C2 | C1 against C2' share |
 | phi to phibar skew | at most 0.5 ns | paper, Fig. 8 |

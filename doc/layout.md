@@ -153,6 +153,8 @@ The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of 
 
 ## Channel on the drawn core
 
+The committed drawing (two tees, single-gate islands, stress-annotated netlist, video stream in the line benches) holds -0.418, -0.102 and +0.208 mV at 4.25, 0.5 and 2.375 V at tt, and between -0.811 and +1.041 mV over the five corners (CI run of a66a186, README). The tables below are from earlier drawings and were not rerun.
+
 With the layout key and parasitics "c" on acc_core in `signoff/jacaranda.toml`, the whole channel simulates the extracted core. The drawn-core columns come from `signoff sim signoff/jacaranda.toml channel --corner tt` and `--corner ss_hot`, each as one ngspice process. The first column is the committed layout, with the P follower dummies, and the second the layout before them, with SW1 in two fingers. Both were run at tt only. The columns marked earlier are the layout before SW1 was redrawn. The schematic columns come from the same runs with `--schematic` in the earlier pass and were not repeated. The drift is the sum of the hold-node drift shares from SW2 off to step 6, from `tools/residues.py` on each run's data file.
 
 | Level | Drawn core, tt | Two-finger SW1, tt | Earlier, tt | Schematic, tt | Earlier, ss_hot | Schematic, ss_hot |
@@ -212,7 +214,7 @@ SW1 is therefore drawn as two fingers for each device, with a on the shared diff
 
 - Antenna rules and density fill were not run, and wire resistance was not extracted (parasitics "c"). The poly of SW1's 40 um fingers is contacted at one end only, and its resistance is not in the netlist.
 - SW1's N fingers are exactly 20 um wide, the edge between two width bins of the model. Which bin ngspice takes there was not checked.
-- Mismatch was not simulated on the drawn core, and the offset bench was not rerun.
+- The offset bench runs on the stress-annotated drawn core in sign-off (2.67 mV at tt in the CI run of a66a186); the shares of that figure were not broken down on the drawn core.
 - The array and the switches leave much of the height beside the column empty, above the array and below the switches.
 - Of the 0.098 fF left from h to the fb side, only the 0.036 fF of the h strap from the array was traced to its shapes.
 - The uniform-field, droop and droop_high benches were not rerun with the P follower dummies. Their figures for the committed layout come from the layout just before the dummies were added.

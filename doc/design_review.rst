@@ -371,9 +371,8 @@ Review of SW1's tee and the shorter boost
 ----------------------------------------
 
 The change to SW1 (first a single tee held at vss) and the boost's earlier end were read by one
-reviewer with no part in them, who ran short decks on the schematic and the extracted core.
-Its written report had not arrived when this table was written, so the table holds the findings
-that its runs show, each checked here. A finding that it may still report is not in it.
+reviewer with no part in them, who ran short decks on the schematic and the extracted core
+(decks and runs outside the project). Each finding was checked here.
 
 .. list-table::
    :header-rows: 1
@@ -385,37 +384,69 @@ that its runs show, each checked here. A finding that it may still report is not
      - Fix
      - Covered by
    * - T1
+     - The model's switch block run (``benches/blocks/switch.sp``) still ended the boost at
+       e0 + 20 ns, so the model's parameters came from another sequence than the transistors':
+       agree_mv read 2.04 mV at ss_hot, 1.93 mV at ff_hot and 1.52 mV at ff_cold against the
+       1.5 mV row.
+     - high
+     - The block run ends the boost at e0 + 10 ns, as the sequencer does.
+     - row ``model_agreement``: 0.17 mV at ff_hot and ss_hot (``signoff sim
+       signoff/jacaranda.toml levels``), 0.182 mV at worst in the CI run of a66a186
+   * - T2
      - The single tee held at vss left the NMOS C1 half at Vgs = 0 through the hold. SW1's
-       leakage out of a held 4.25 V with the video at 0.5 V was -2343 pA at ff_hot, -489 pA at
-       ss_hot and -37 pA at tt, against -8.2, -8.6 and -3.6 pA for the single pair before
-       (a deck holding a at each level with SW1 off). hold_droop_high read 22.7 mV at ff_hot.
+       leakage out of a held 4.25 V was -2343 pA at ff_hot, -489 pA at ss_hot and -37 pA at tt,
+       against -8.2, -8.6 and -3.6 pA for the single pair before. hold_droop_high read 22.7 mV
+       at ff_hot, and the held 4.25 V at ff_hot moved by -1.47 mV in the channel bench.
      - high
      - Two tees: the NMOS tee is held at vdd and the PMOS tee at vss, so both inner halves keep
        a reverse gate drive, as the single pair had (failure note "Leakage of a tee held at the
        wrong rail").
      - rows ``hold_droop`` and ``hold_droop_high``: 0.466 and 0.330 mV at ff_hot in the CI run
        of a66a186
-   * - T2
-     - The model's switch block run (``benches/blocks/switch.sp``) still ended the boost at
-       e0 + 20 ns, so the model's parameters came from another sequence than the transistors':
-       agree_mv read 2.31 mV at ff_hot against the 1.5 mV row.
-     - medium
-     - The block run ends the boost at e0 + 10 ns, as the sequencer does.
-     - row ``model_agreement``: 0.17 mV at ff_hot and ss_hot (``signoff sim
-       signoff/jacaranda.toml levels``), 0.182 mV at worst in the CI run of a66a186
    * - T3
-     - The tracking time constant at the hold node exceeds the 2.9 ns budget at the upper end
-       of the range at ss_hot on the extracted core: 2.90 ns at 2.75 V, 3.52 ns at 3.25 V,
-       3.58 ns at 3.75 V and 3.22 ns at 4.25 V (AC with SW1 and SW2 held on, nine levels). At
-       2.375 V it is 2.72 ns, where the track row reads 58.4 MHz. At ss_cold the worst is
-       2.98 ns.
+     - The boost now ends while h is still about 0.21 V short of a 4.25 V sample. The P follower
+       is cut off at that level, and its source (its own well) is carried above vdd by h's
+       rise once xmpb lets go, then relaxes through xmpsh under the floating h: 15.5 mV after
+       SW2 opens at ss_cold against 6.5 mV before. The held 4.25 V in the channel bench went
+       from -0.06 to -0.79 mV at ss_cold and from -0.22 to -0.93 mV at ss_hot, while 0.5 V and
+       2.375 V improved (-1.91 to -0.03 mV and -1.46 to -0.09 mV at ss_hot).
+     - low
+     - Not changed. The 4.25 V rows meet 5 mV with 4.19 mV of margin at ss_hot. A weak clamp of
+       sph to vdd after the boost, or separate ends for the two boosts, would remove the term.
+     - ``held_error_4v25`` at every corner (-0.811 mV at ss_hot in the CI run of a66a186)
+   * - T4
+     - The tracking time constant at the hold node exceeds the 2.9 ns budget above mid-scale at
+       ss_hot on the extracted core: 2.90 ns at 2.75 V, 3.52 ns at 3.25 V, 3.58 ns at 3.75 V and
+       3.22 ns at 4.25 V (AC with SW1 and SW2 held on). On the schematic at 3.75 V it is 3.34 ns
+       with the tee and 2.86 ns with the single pair. The transient shortfall at the sample is
+       still inside its 0.30 mV share (-0.28 mV at 4.25 V after 0.5 V, ss_hot).
+     - low
+     - Not changed. Widening both halves by about 1.4 times would restore SW1's resistance, at
+       the cost of the a-side junction capacitance and a new balance trim. The track row reads
+       2.375 V only.
+     - channel bench at every corner; the budget stays open in the architecture's budget table
+   * - T5
+     - No row covered what the tee is for, and neither new layout patch was planted.
      - medium
-     - Not fixed. The budget was set for 0.3 mV of a 3.75 V step in 28 ns, and the held-error
-       rows at 4.25 V after a 0.5 V line meet 5 mV with 4.19 mV of margin at ss_hot, so the
-       large-signal settling does not follow the small-signal figure. Wider C1 halves would
-       shorten it at the cost of the a-side junction capacitance and the balance trim.
-     - channel bench at every corner (``held_error_4v25``); the budget stays open in the
-       architecture's budget table
+     - The ``video_feedthrough`` bench and row (every corner), the fault
+       ``acc_core_tee_signal_outside.patch`` on it, and the P-pair finger fault on
+       ``function_typical``. The first vin patch (0.60 fF) moved the level by under 0.5 mV,
+       inside the row, and was replaced by the island slip.
+     - rows ``video_feedthrough`` and ``function_typical``, faults check
+   * - T6
+     - The architecture, the datasheet and an RTL comment still described the old boost and
+       said that every output came straight from a flip-flop.
+     - low
+     - Texts corrected.
+     - reading
+
+The reviewer found sound: the tee's charge and the shunt's overlap at SW1's edges (the video
+line dips at most 4.5 mV, 3 ns into the next channel's pixel, and recovers by 5 ns, before any
+SW2 opens), the coupling in the hold, the balance, phi1's edges under twice the gate load (50 %
+at e0 + 1.96 ns), the followers at 0.5 and 2.375 V under the shorter boost, the history row at
+four corners, and s4 from two flip-flops in RTL and in kit cells (9 mV at most on s4 with a reset
+while both flip-flops are high, ss_cold). It did not run the flow, the power, settle, stability,
+offset and reset benches, nor mismatch.
 
 Runs behind this table
 ----------------------

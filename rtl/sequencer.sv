@@ -169,7 +169,7 @@ module sequencer #(
 
     // FALLING-EDGE OUTPUTS
     // SW2 follows the state half a period late: it opens at the falling edge
-    // one clock after the boost state ends (e0 + 30 ns) and closes 10 ns after the drain count ends.
+    // after the boost state ends (e0 + 30 ns) and closes 10 ns after the drain count ends.
     // Reset opens it with the others, since SW3 may still be on.
     logic hold_next;
 

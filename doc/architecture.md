@@ -63,8 +63,9 @@ Logic rules:
   periods (1.24 us) after reset is released and never while SW3's slow edge may still conduct.
   A slot before then is ignored, so the first slot must come at least 62 periods after release.
   A reset during a line aborts it, and the column holds an uncompensated level until the next
-  line. Hold then lasts until a slot. All eight outputs come straight
-  from flip-flops, so no decode glitch reaches a switch.
+  line. Hold then lasts until a slot. Six of the eight outputs come straight from flip-flops,
+  and s4 and s4n from one gate on a rising-edge and a falling-edge flip-flop, which never change
+  on the same edge, so no decode glitch reaches a switch.
 
 ### Change from the reviewed plan: reset
 

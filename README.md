@@ -146,33 +146,31 @@ Study decks that these targets and the failure notes name are configured in `stu
 
 ## CPU time per bench
 
-From the CI run above, on 8 cores with one ngspice thread a run. The time of a run is taken from
-its deck's creation to its log's last write in the run folder (`build/signoff/jacaranda/spec`),
-with up to eight runs sharing the machine, so it is close to the run's CPU time under that load.
+From a second CI run of commit a66a186 on an otherwise idle machine (the figures above come from
+the first, which shared the machine with other simulations and took 37.5 min), on 8 cores with one
+ngspice thread a run. The time of a run is taken from its folder's first file to its last write
+(`build/signoff/jacaranda/spec`), with up to eight runs sharing the machine.
 
 | Bench | Runs | Time per run | Bench total |
 |---|---|---|---|
-| channel | 5 corners, 4 lines each | 143 to 160 s | 760 s |
-| levels (nine levels, three block runs, the model) | 5 corners | 417 to 442 s | 2140 s |
-| offset | 30 samples at tt | 35 to 53 s | 1276 s |
-| settle | 5 corners | 155 to 179 s | 817 s |
-| stability | 5 corners, 12 levels | 15 to 21 s | 89 s |
-| power | tt | 559 s | 559 s |
-| seqbench, seqreset | once each | 8 s, 1 s | 9 s |
-| flow (OpenROAD, one core) | once | 239 s | 239 s |
-| track | 5 corners | 2 to 3 s | 13 s |
-| droop | ss_hot, ff_hot | 238 to 241 s | 480 s |
-| droop_high | ss_hot, ff_hot | 260 to 263 s | 523 s |
-| uniform | 5 corners, 7 lines each | 242 to 260 s | 1255 s |
-| reset | 5 corners, 3 lines each | 95 to 117 s | 528 s |
-| faults (two channel runs at tt, one seqbench) | 3 | | 145 s |
-| acc_core (DRC, LVS, extraction, balance, fault) | balance at 3 corners | | 30 s |
+| channel | 5 corners, 4 lines each | 180 to 214 s | 979 s |
+| levels (nine levels, three block runs, the model) | 5 corners | 639 to 680 s | 3314 s |
+| offset | 30 samples at tt | 44 to 76 s | 1762 s |
+| settle | 5 corners | 173 to 189 s | 889 s |
+| stability | 5 corners, 12 levels | 19 to 22 s | 102 s |
+| power | tt | 456 s | 456 s |
+| track | 5 corners | 2 to 3 s | 11 s |
+| droop | ss_hot, ff_hot | 263 to 274 s | 537 s |
+| droop_high | ss_hot, ff_hot | 231 to 232 s | 463 s |
+| uniform | 5 corners, 9 lines each | 300 to 334 s | 1580 s |
+| reset | 5 corners, 3 lines each | 97 to 131 s | 605 s |
+| video_feedthrough | 5 corners, 2 lines each | 60 to 75 s | 331 s |
+| faults (three channel runs at tt, five video_feedthrough runs, one seqbench) | 5 | | 267 s wall |
 
-The whole of `.ci/run` took 22.7 min of wall time and 148.5 CPU minutes (user). Sign-off starts
-the runs in the locked order of the rows, so the power run, the longest single run, starts only
-after the channel, levels, offset, settle and stability runs have been handed out (9.8 min into
-the benches here) and ends at 19.1 min; the last other run ended at 18.7 min. The benches add up
-to about 150 CPU minutes, so a 2-core machine needs about 75 minutes for them, inside CI's
+The whole of `.ci/run` took 29.6 min of wall time and 184.0 CPU minutes (user), just inside the
+30-minute aim. The pixel stream costs about 18 % more time a line (a copy of the channel deck at tt
+rerun with and without it beside each other: 189 against 160 s of user time). The benches add up
+to about 180 CPU minutes, so a 2-core machine needs about 90 minutes for them, inside CI's
 120-minute limit.
 
 The run of commit 2ae291a, with the solver settings below but before the model, the logic benches

@@ -202,7 +202,7 @@ held at the wrong rail").
 The tees double SW1's resistance. The tracking bandwidth at 2.375 V and ss_hot is 63.4 MHz on the
 schematic (it was 69.3 MHz) and 58.4 MHz on the extracted core, a time constant of 2.7 ns. Above
 2.75 V at ss_hot the time constant exceeds the 2.9 ns budget, with 3.58 ns at 3.75 V (design
-review, T3). The budget stays open there. The channel bench's held errors at 4.25 V after a 0.5 V
+review, T4). The budget stays open there. The channel bench's held errors at 4.25 V after a 0.5 V
 line carry whatever tracking is left, and meet 5 mV with 4.19 mV of margin. SW1's charge still does not
 matter, because step 4 overwrites C1. The shunts are weak (about 4 kohm), so that the short
 overlap of their turn-off with SW1's turn-on at e0 draws little from the video line, whose

@@ -1,37 +1,53 @@
 Buffer loop gain and phase margin, column and 1 pF loads
 * Loop broken at fb by a series injection source, so the DC loop stays closed
 
+.include ../cells/phase_gen.sp
 .include column_load.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt stability_buffer vin out fb vdd
-* SW1 and SW2 held on, so h sees the source through 200 ohm and the switches with C1 and C2
+.subckt stability_buffer vin out fb vdd vddl
+
+* PHASES
+* Tracking, as the sequencer leaves it: tie cells hold SW1 and SW2 on and SW3 and the boost
+* off, through the channel's output buffers and its own phase generator.
+xtie1 0 0 vddl vddl s1 s1n sky130_fd_sc_hd__conb_1
+xtie2 0 0 vddl vddl s2 s2n sky130_fd_sc_hd__conb_1
+xtie3 0 0 vddl vddl s3n s3 sky130_fd_sc_hd__conb_1
+xtie4 0 0 vddl vddl s4n s4 sky130_fd_sc_hd__conb_1
+xb1 s1 0 0 vddl vddl t1 sky130_fd_sc_hd__buf_2
+xb1n s1n 0 0 vddl vddl t1n sky130_fd_sc_hd__buf_2
+xb2 s2 0 0 vddl vddl t2 sky130_fd_sc_hd__buf_2
+xb2n s2n 0 0 vddl vddl t2n sky130_fd_sc_hd__buf_2
+xb3 s3 0 0 vddl vddl t3 sky130_fd_sc_hd__buf_2
+xb3n s3n 0 0 vddl vddl t3n sky130_fd_sc_hd__buf_2
+xb4 s4 0 0 vddl vddl t4 sky130_fd_sc_hd__buf_2
+xb4n s4n 0 0 vddl vddl t4n sky130_fd_sc_hd__buf_2
+xphase t1 t1n t2 t2n t3 t3n t4 t4n phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b islow vdd 0 phase_gen
+
+* SOURCE AND BIAS
+* h sees the source through 200 ohm and the closed SW1 and SW2, with C1 and C2.
 rs vin vs 200
-vphi1 phi1 0 {vdd}
-vphi1b phi1b 0 0
-vphi2 phi2 0 {vdd}
-vphi2b phi2b 0 0
-vphi3 phi3 0 0
-vphi3b phi3b 0 {vdd}
-vphi4 phi4 0 0
-vphi4b phi4b 0 {vdd}
-ibias vdd ibias 10u
-rbias vdd ibias 100meg
-xslow islow islow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands in for the slow driver's diode
+ibias 0 ibias_src 10u
+ribias ibias_src 0 10meg
+rbias ibias_src ibias 1k
+
+* CORE, BUFFER AND BIAS
 xcore vs h fb out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd 0 acc_core
 xout in1 in2 ip1 ip2 out nb pb ncas pcas vdd 0 buf_output
 xbias ibias nb pb ncas pcas islow vdd 0 bias_mirror
 .ends stability_buffer
 
 vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
 vh vin 0 2.375
 
 * COLUMN LOAD
-xcol vin outc fbc vdd stability_buffer
+xcol vin outc fbc vdd vddl stability_buffer
 vinjc fbc outc dc 0 ac 1
 xline outc farc 0 column_load
 
 * 1 PF LOAD
-xone vin outp fbp vdd stability_buffer
+xone vin outp fbp vdd vddl stability_buffer
 vinjp fbp outp dc 0 ac 1
 cone outp 0 1p
 

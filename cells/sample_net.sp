@@ -45,5 +45,5 @@ xc1_6 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_7 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_8 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc1_9 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc1_cin a vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ trim, sets C1 to C2 plus Cin(h) with the extracted wiring and junctions
+xc2_trim h vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ trim, about 7 fF on h to match the switches' wiring and junctions that a carries beyond Cin
 .ends

@@ -1,5 +1,7 @@
+import re
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -23,8 +25,25 @@ MOVING = FB_SIDE + ["out"]   # nets that slew with the output while h floats
 # SW3 on its way to the h spine.
 DOWNWARD = {"out"}
 
-# C1 trim unit, also xc1_cin in cells/sample_net.sp
-CIN_SIDE = 1.0
+# BALANCE TRIM UNIT
+# Its net and side are read from cells/sample_net.sp, so the drawing and the schematic carry
+# the same unit.
+SAMPLE_NET = Path(__file__).resolve().parent.parent / "cells" / "sample_net.sp"
+TRIM = re.compile(r"^(xc\S*trim)\s+(a|h)\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", re.MULTILINE)
+
+
+def trim_unit(text):
+    """The trim unit's net and side from the sampling network's cell file."""
+    found = TRIM.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} trim units in the cell file, expected one")
+    _, net, width, length = found[0]
+    if float(width) != float(length):
+        raise ValueError("the trim unit must be square")
+    return net, float(width)
+
+
+TRIM_NET, TRIM_SIDE = trim_unit(SAMPLE_NET.read_text())
 
 
 # DEVICE SIZES
@@ -608,7 +627,7 @@ def draw_transistors(canvas, router):
         bodies.append(body)
     return half, top, bodies
 # MIM ARRAY
-# Interleaved common centroid: a for C1, h for C2, c for the C1 trim unit at the centre,
+# Interleaved common centroid: a for C1, h for C2, c for the trim unit at the centre,
 # in a ring of dummies. Each gap between unit rows holds one bus, of a and h in turn,
 # so that no a wire runs beside an h wire.
 PATTERN = ["ahahaha", "hahchah", "ahahaha"]
@@ -662,11 +681,11 @@ def draw_capacitors(canvas, x0, y0):
             x, y = corner(r, c)
             if 0 <= r < rows and 0 <= c < columns:
                 kind = PATTERN[r][c]
-                side = CIN_SIDE if kind == "c" else UNIT
+                side = TRIM_SIDE if kind == "c" else UNIT
                 offset = (UNIT - side) / 2
                 draw_unit(canvas, x + offset, y + offset, side)
                 middle, tab = x + UNIT / 2, min(2.0, side) / 2
-                net = "a" if kind in "ac" else "h"
+                net = TRIM_NET if kind == "c" else kind
                 if GAP_NETS[r] == net:
                     canvas.box("met4", middle - tab, bus_y(y) - BUS / 2, middle + tab, y + offset)
                 else:

@@ -32,6 +32,10 @@ def deck_text():
     return "\n".join(lines)
 
 
+class CrossingError(Exception):
+    pass
+
+
 def figures(text):
     values = {}
     for line in text.splitlines():
@@ -40,8 +44,44 @@ def figures(text):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                continue
+                raise CrossingError(f"not a number in {line.strip()!r}")
     return values
+
+
+def need(values, name):
+    if name not in values:
+        raise CrossingError(f"no {name} in the log")
+    return values[name]
+
+
+def judge(values):
+    """The report's lines and whether the crossing fails, from the log's figures."""
+    lines = [f"crossing ss, {TEMP} C, vdd {VDD} V, vddl {VDDL} V"]
+
+    # RATIO
+    ratio = need(values, "ratio")
+    lines.append(f"level_shift pull-down {need(values, 'pull_down_ua'):.1f} uA, "
+                 f"pull-up {need(values, 'pull_up_ua'):.1f} uA, ratio {ratio:.2f} (need {MIN_RATIO:g} or more)")
+    failed = ratio < MIN_RATIO
+
+    # FLIPS
+    # A phase whose output never crossed has no figure, which counts as not flipping.
+    lines.append(f"{'phase':>6} {'flips':>6} {'on ns':>8} {'on b ns':>8} {'off ns':>9} {'off b ns':>9}")
+    start_on, start_off = need(values, "t_s_on"), need(values, "t_s_off")
+    for phase in PHASES:
+        high = values.get(f"phi{phase}_high", 0) > 0.9 * VDD
+        low = values.get(f"phi{phase}b_low", VDD) < 0.1 * VDD
+        back_low = values.get(f"phi{phase}_low", VDD) < 0.1 * VDD
+        back_high = values.get(f"phi{phase}b_high", 0) > 0.9 * VDD
+        flips = high and low and back_low and back_high
+        delays = []
+        for name, start in ((f"t_phi{phase}_on", start_on), (f"t_phi{phase}b_on", start_on),
+                            (f"t_phi{phase}_off", start_off), (f"t_phi{phase}b_off", start_off)):
+            delays.append(f"{(values[name] - start) * 1e9:.2f}" if name in values else "none")
+        failed |= not flips or "none" in delays
+        lines.append(f"{'phi' + str(phase):>6} {'yes' if flips else 'NO':>6} {delays[0]:>8} {delays[1]:>8} "
+                     f"{delays[2]:>9} {delays[3]:>9}")
+    return lines, failed
 
 
 def main():
@@ -54,39 +94,12 @@ def main():
     if result.returncode != 0:
         print(f"FAILED: ngspice exited with {result.returncode}, see {BUILD / 'run.log'}")
         return 1
-    values = figures(log)
-    failed = False
-
-    # RATIO
-    ratio = values.get("ratio")
-    if ratio is None:
-        print("FAILED: no pull-down to pull-up ratio in the log")
+    try:
+        lines, failed = judge(figures(log))
+    except CrossingError as error:
+        print(f"FAILED: {error}, see {BUILD / 'run.log'}")
         return 1
-    print(f"crossing ss, {TEMP} C, vdd {VDD} V, vddl {VDDL} V")
-    print(f"level_shift pull-down {values['pull_down_ua']:.1f} uA, pull-up {values['pull_up_ua']:.1f} uA, "
-          f"ratio {ratio:.2f} (need {MIN_RATIO:g} or more)")
-    if ratio < MIN_RATIO:
-        failed = True
-
-    # FLIPS
-    print(f"{'phase':>6} {'flips':>6} {'on ns':>8} {'on b ns':>8} {'off ns':>9} {'off b ns':>9}")
-    start_on, start_off = values.get("t_s_on"), values.get("t_s_off")
-    for phase in PHASES:
-        high = values.get(f"phi{phase}_high", 0) > 0.9 * VDD
-        low = values.get(f"phi{phase}b_low", VDD) < 0.1 * VDD
-        back_low = values.get(f"phi{phase}_low", VDD) < 0.1 * VDD
-        back_high = values.get(f"phi{phase}b_high", 0) > 0.9 * VDD
-        flips = high and low and back_low and back_high
-        delays = []
-        for name, start in ((f"t_phi{phase}_on", start_on), (f"t_phi{phase}b_on", start_on),
-                            (f"t_phi{phase}_off", start_off), (f"t_phi{phase}b_off", start_off)):
-            if name in values and start is not None:
-                delays.append(f"{(values[name] - start) * 1e9:.2f}")
-            else:
-                delays.append("none")
-        failed |= not flips or "none" in delays
-        print(f"{'phi' + str(phase):>6} {'yes' if flips else 'NO':>6} {delays[0]:>8} {delays[1]:>8} "
-              f"{delays[2]:>9} {delays[3]:>9}")
+    print("\n".join(lines))
     return 1 if failed else 0
 
 

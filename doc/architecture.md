@@ -262,7 +262,7 @@ ideal source drives an analog block. The power bench runs the synthesised sequen
 
 | Quantity | Budget | Reason |
 |---|---|---|
-| C1, C2 | 2.0 pF each, C1 = C2 + Cin(2.375 V) | kT/C 45 uV; tracking |
+| C1, C2 | 2.0 pF each, C1 = C2 + Cin(2.375 V) within 1 %; the switches' wiring and junctions on a make up Cin, and a trim unit on h takes the rest | kT/C 45 uV; tracking |
 | Tracking time constant (Rs + R1)(C1 + C2) + R2*C2 | at most 2.9 ns, worst corner and level; missed above 2.75 V at ss_hot with SW1's tees (3.58 ns) | 9.4 time constants in 28 ns leave 0.3 mV of a 3.75 V step; about 55 MHz |
 | SW2 pedestal before compensation | at most 12 mV at any level and corner | residues of 0.6 and 0.5 mV |
 | Cin step between 2.375 V and either end | at most 8 % of C2 | C1 against C2' share |

@@ -41,7 +41,7 @@ The script keeps W and L of every device in one size table, and the islands spli
 
 ### Capacitor array
 
-C1 and C2 are ten 10 x 10 um units each, interleaved in three rows of seven around the C1 trim unit at the centre:
+C1 and C2 are ten 10 x 10 um units each, interleaved in three rows of seven around the balance trim unit at the centre, which is on h:
 
 | Row | Units |
 |---|---|
@@ -141,15 +141,15 @@ On the previous drawing the same script gave the P pair 0.42/18.33 against 6.39/
 
 ## Balance of C1 against C2 and Cin
 
-The balance row uses `benches/balance.sp` on the extracted core. The buffer runs in unity feedback (fb on out) with buf_output, bias_mirror and the column line, SW1 to SW3 and the boost are off, a and h sit at 2.375 V, and a 10 kHz AC source on a and then on h gives each node's capacitance from its current. The other node is AC-grounded in each case, so the a to h coupling counts on both sides. The figures come from `signoff run signoff/acc_core.toml` on the committed layout (the balance bench at each of its three corners).
+The balance row uses `benches/balance.sp` on the extracted core. The buffer runs in unity feedback (fb on out) with buf_output, bias_mirror and the column line, SW1 to SW3 and the boost are off, a and h sit at 2.375 V, and a 10 kHz AC source on a and then on h gives each node's capacitance from its current. The other node is AC-grounded in each case, so the a to h coupling counts on both sides. The figures come from `signoff run signoff/acc_core.toml` on the committed layout (the balance bench at each of its three corners, SIGNOFF PASS).
 
 | Corner | C1 at a (fF) | C2 + Cin at h (fF) | Balance |
 |---|---|---|---|
-| tt | 2336.7 | 2326.5 | +0.44 % |
-| ss_hot | 2619.8 | 2606.7 | +0.50 % |
-| ff_cold | 2072.9 | 2066.7 | +0.30 % |
+| tt | 2332.4 | 2333.3 | -0.04 % |
+| ss_hot | 2614.6 | 2614.8 | -0.00 % |
+| ff_cold | 2069.3 | 2072.4 | -0.15 % |
 
-The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above. The P follower dummies moved none of its figures at the precision shown, so the trim was kept. The tees and the single-gate islands added about 4 fF to a and 3 fF to h, which moved the balance by +0.06 to +0.07 % (the table, from `signoff run signoff/acc_core.toml` on the committed layout), so the trim was kept again. The balance is taken on the stress-annotated netlist, and sa and sb moved it by less than 0.001 %.
+The limit is +-1 %. Taking the h coupling out of the floorplan removed 18 fF of wiring from h and added 6 fF to a, and the 3.3 x 3.3 um trim unit then read +1.07 % at tt. The trim unit was therefore made 2.0 x 2.0 um, in the script (CIN_SIDE) and in `cells/sample_net.sp` alike. A 2.4 um unit read +0.58 % at tt and +0.69 % at ss_hot. Moving the fb crossing and the tails added about 2 fF to h, which the 2.0 um unit absorbed without a new trim. Redrawing SW1 in two fingers added more to a than to h, and the 2.0 um unit then read +0.69 % at tt, +0.77 % at ss_hot and +0.54 % at ff_cold. The trim unit is now 1.0 x 1.0 um, in both places, which gives the table above. The P follower dummies moved none of its figures at the precision shown, so the trim was kept. The tees and the single-gate islands added about 4 fF to a and 3 fF to h, which moved the balance by +0.06 to +0.07 % (the table, from `signoff run signoff/acc_core.toml` on the committed layout), so the trim was kept again. The balance is taken on the stress-annotated netlist, and sa and sb moved it by less than 0.001 %. With the 1.0 um unit on a, the table read +0.44 %, +0.50 % and +0.30 %. That unit was 2.6 fF, 0.11 % of C2 + Cin, so it set none of the balance, which came from the wiring and junctions of the switches on a. The trim unit therefore moved to h, at the centre of the array, and was sized to take the excess of a. A 1.8 um unit on h read -0.17 %, -0.14 % and -0.28 %, and the 1.4 um unit now drawn gives the table above. It adds about 7 fF to h, and taking the 1.0 um unit off a removed 4.3 fF with its tab. `layout/acc_core.py` reads the unit's net and side from `cells/sample_net.sp` (xc2_trim), so the drawing and the schematic cannot differ.
 
 ## Channel on the drawn core
 

@@ -191,9 +191,9 @@ share out. That is a design change and was not made.
 | linearity.png | build/linearity/CORNER.dat, every corner, from `make linearity` | held error at 256 levels by the model |
 
 A missing, short or garbled input stops that plot with a message naming the file. The other plots
-are still drawn, and the command exits non-zero. The linearity files do not exist yet, so
-`make datasheet` fails on that plot until `make linearity` is built. The plots will be drawn from
-the CI run that the datasheet is written from, and none is committed yet.
+are still drawn, and the command exits non-zero. `make datasheet` therefore fails on the
+linearity plot until `make linearity` has written its files. The committed plots were drawn from
+the CI run that the datasheet names, and linearity.png from the `make linearity` run it names.
 
 The stability bench now writes loop_2v375.dat (frequency, then magnitude in dB and phase in
 degrees for each load) at its 2.375 V level. Its printed figures at tt are unchanged to the last

@@ -8,16 +8,18 @@ xmpca ga pcas in2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.
 xmpcb gp pcas in1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vsg
 
 * FLOATING CLASS-AB CONTROL
-xmpfa gb ab_p ga vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of xmpab for the mirror branch
-xmnfa ga ab_n gb vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica of xmnab for the mirror branch
+* gb is the mirror's gate, so xmnba's Vgs at the fold current sets it, 0.13 to 0.28 V above gn.
+* An NMOS replica of xmnab from ga to gb would sit that far into cut-off, so there is none, and
+* xmpfa alone carries the mirror branch and holds ga a Vsg above gb.
+xmpfa gb ab_p ga vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sized as xmpab
 xmpab gn ab_p gp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ class-AB control, wide so the quiescent current holds as the fold current moves
 xmnab gp ab_n gn vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ class-AB control, wide so the quiescent current holds as the fold current moves
 
 * BOTTOM CASCODES AND MIRROR
 xmnca gb ncas ip2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vgs
 xmncb gn ncas ip1 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, low Vgs
-xmnba ip2 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7 uA, 150 um2 at 0.5 V overdrive
-xmnbb ip1 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmnba
+xmnba ip2 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 7 uA; twice the 10 um width so Vdsat drops by 0.1 V, which ip needs at ss_cold and gn - ip at ff_hot
+xmnbb ip1 gb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xmnba
 
 * CLASS-AB BIAS STACKS
 xmpd1 k1 k1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ xmpo over 15, sets the quiescent current near 45 uA
@@ -44,6 +46,6 @@ cip1 ip1 vss 16f $ estimated wire load, P pair drain in buf_input to xmnbb, xmnc
 cip2 ip2 vss 15f $ estimated wire load, P pair drain in buf_input to xmnba and xmnca, about 150 um
 cgp gp vss 20f $ estimated wire load, xmpcb drain and class-AB pair to xmpo, about 80 um plus the gate strap along its 120 um
 cgn gn vss 13f $ estimated wire load, xmncb drain and class-AB pair to xmno, about 80 um plus the gate strap along its 48 um
-cgb gb vss 12f $ estimated wire load, xmnca drain and replica pair to the gates of xmnba and xmnbb, about 100 um
+cgb gb vss 12f $ estimated wire load, xmnca and xmpfa drains to the gates of xmnba and xmnbb, about 100 um
 cout out vss 45f $ estimated wire load, output drains, both Miller bottom plates and the return to fb, about 200 um of wide metal
 .ends buf_output

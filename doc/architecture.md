@@ -276,6 +276,7 @@ ideal source drives an analog block. The power bench runs the synthesised sequen
 | Input stage gm | within a factor of 1.5 over 0.5 to 4.25 V | crossover holds at the ends and margin holds at mid-scale |
 | Loop crossover with the column load | at least 1.1 MHz at 0.5 and 4.25 V | step 4 settles to 0.2 mV in 2.5 us after slewing |
 | Slew at the far end | at least 3 V/us | 3.75 V in 1.25 us |
+| Fold and cascode headroom | Vds - Vdsat at least 0.2 V at every corner and level as the aim, 0.15 V as the row | the drawn buffer's rail drops come out of it |
 | Class-AB quiescent current | about 45 uA | output gm near 1.3 mS against the column's admittance |
 | Phase margin | 60 degrees design target at 2.375 V, column and 1 pF loads | row is 55 |
 | Level shifter | flips with a pull-down to pull-up current ratio of 2 or more at ss, -40 C, vdd 5.25 V, vddl 1.6 V | that crossing lies in no corner |
@@ -290,6 +291,47 @@ Power at the typical corner, against the 1 mW row:
 | Bias mirror, including the 10 uA reference | 18 uA | 90 uW |
 | Phase generator, sequencer and clock at 1.8 V | | 60 uW |
 | Total | | 645 uW |
+
+## Buffer fold and its bias lines
+
+buf_output sums the four pair currents in a folded cascode. The fold sources xmpta and xmptb
+(105/20 um, 7 uA, gate pb) feed in2 and in1, and the P cascodes xmpca and xmpcb (gate pcas) carry
+the rest of their current down to ga and gp. At the bottom, the N cascodes xmnca and xmncb (gate
+ncas) sit on ip2 and ip1 above the mirror xmnba and xmnbb, whose gate gb is xmnca's drain. gp and
+gn drive the output pair, and xmpab and xmnab float between them as the class-AB control. On the
+mirror side xmpfa alone joins ga to gb. Its NMOS partner was taken out. gb is set by xmnba's
+Vgs at the fold current and stands above gn (0.25 to 0.46 V with the earlier 10 um mirror,
+0.13 to 0.28 V now), and that difference held the partner in cut-off at 0.04 to 1.6 nA.
+
+The two cascode lines come from 1 uA diodes in bias_mirror:
+
+| Line | Diode | Voltage | Sets |
+|---|---|---|---|
+| pcas | xmpq, 0.94/10 um PMOS | vdd - 1.72 to vdd - 1.81 V | Vds of xmpta and xmptb, 0.41 to 0.60 V |
+| ncas | xmnc, 1.18/20 um NMOS | 1.41 to 1.53 V | ip1 and ip2, 0.39 to 0.56 V |
+
+The bottom of the fold is the tight part. Both xmnbb and xmncb must fit under gn, the output
+NMOS's Vgs, which falls to 0.80 V at ff_hot while the mirror's Vdsat rises with temperature.
+xmnba and xmnbb are therefore 20/15 um rather than 10/15 um, which lowers their Vdsat by about
+0.1 V and costs 1.9 deg of phase margin with the column load at ff_hot through the larger gate
+capacitance on gb. Both diodes give a voltage difference that grows with temperature, whereas
+the window for ip shrinks at ff_hot, so ncas is placed to split the shortfall between xmnbb at
+ss_cold and xmncb at ff_hot.
+
+Least Vds - Vdsat from the headroom bench (extracted core, in volts):
+
+| Corner | Fold sources | P cascodes | Mirror | N cascodes | Least, device and level |
+|---|---|---|---|---|---|
+| tt | 0.266 | 0.451 | 0.188 | 0.337 | 0.188, xmnbb, 4.25 V |
+| ss_cold | 0.205 | 0.728 | 0.161 | 0.538 | 0.161, xmnbb, 4.25 V |
+| ss_hot | 0.308 | 0.296 | 0.211 | 0.225 | 0.189, buf_input's xmnt, 0.5 V |
+| ff_cold | 0.213 | 0.640 | 0.165 | 0.469 | 0.165, xmnbb, 4.25 V |
+| ff_hot | 0.309 | 0.216 | 0.226 | 0.161 | 0.156, buf_input's xmnt, 0.5 V |
+
+The fold sources and both cascode pairs clear 0.2 V everywhere. The mirror at the cold corners
+and xmncb at ff_hot do not, with 0.16 V left, and a further widening of the mirror would take
+the phase margin row too close. Raising gn, for instance with a narrower output NMOS at the
+same quiescent current, would be the next step there, and it has not been tried.
 
 ## Benches and sign-off
 
@@ -319,6 +361,7 @@ from 0.5 to 4.25 V and back after step 6, and prints the shift of the held level
 | droop | 0.5 V sampled, then 50 us of hold from 10 us after step 6 with vin at 4.25 V, clock stopped | droop_mv | hold_droop (stretch, ss_hot and ff_hot) |
 | droop_high | as droop, 4.25 V held with vin at 0.5 V | droop_mv | hold_droop_high (project, stretch, ss_hot and ff_hot) |
 | reset | three lines, a 200 ns reset 1.4 us into the second line's step 4 | overlap_ns, error_mv | reset_overlap, reset_next_line (project) |
+| headroom | DC, SW1 and SW2 held on, input at 0.5, 2.375 and 4.25 V; Vds - Vdsat of each device meant to be saturated, buf_input's sources, sinks and tails through copies outside the core | margin_v | headroom (project) |
 | seqbench, seqreset, flow | commands, once: Icarus benches and the OpenROAD flow | failures, unknown_outputs, slacks, violations | sequencer_*, flow_* |
 
 Five corners cover the range: tt (5.0 V, 27 C), ss_cold (4.75 V, -40 C) for headroom, ss_hot

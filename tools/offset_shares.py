@@ -48,7 +48,7 @@ GROUPS = {
     "fold top sources": ["xout.xmpta", "xout.xmptb"],
     "fold bottom mirror": ["xout.xmnba", "xout.xmnbb"],
     "cascodes": ["xout.xmpca", "xout.xmpcb", "xout.xmnca", "xout.xmncb"],
-    "class-AB control and stacks": ["xout.xmpfa", "xout.xmnfa", "xout.xmpab", "xout.xmnab", "xout.xmpd1", "xout.xmpd2",
+    "class-AB control and stacks": ["xout.xmpfa", "xout.xmpab", "xout.xmnab", "xout.xmpd1", "xout.xmpd2",
                                     "xout.xmnsk", "xout.xmnd1", "xout.xmnd2", "xout.xmpsk"],
     "output devices": ["xout.xmpo", "xout.xmno"],
     "bias mirror": ["xbias.xmnr", "xbias.xmnp", "xbias.xmpd", "xbias.xmpn", "xbias.xmnd", "xbias.xmpc", "xbias.xmnc",

@@ -26,7 +26,7 @@ print offset_mv
 * THRESHOLD DRAWS
 * delvto is the kit's only mismatch parameter of these devices. Each draw is echoed
 * in mV so that the sample's offset can be rebuilt from its draws.
-foreach device xin.xmnfh xin.xmnff xin.xmnsh xin.xmnsf xin.xmnph xin.xmnpf xin.xmnt xin.xmnb xin.xmndh xin.xmndf xin.xmngp xout.xmnfa xout.xmnab xout.xmnca xout.xmncb xout.xmnba xout.xmnbb xout.xmnsk xout.xmnd1 xout.xmnd2 xout.xmno xbias.xmnr xbias.xmnp xbias.xmnd xbias.xmnc xbias.xmnq xbias.xmns
+foreach device xin.xmnfh xin.xmnff xin.xmnsh xin.xmnsf xin.xmnph xin.xmnpf xin.xmnt xin.xmnb xin.xmndh xin.xmndf xin.xmngp xout.xmnab xout.xmnca xout.xmncb xout.xmnba xout.xmnbb xout.xmnsk xout.xmnd1 xout.xmnd2 xout.xmno xbias.xmnr xbias.xmnp xbias.xmnd xbias.xmnc xbias.xmnq xbias.xmns
   let draw_mv = @m.{$device}.msky130_fd_pr__nfet_g5v0d10v5[delvto]*1000
   echo draw $device $&draw_mv
 end

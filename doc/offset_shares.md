@@ -74,6 +74,8 @@ The same command on the cells before the change (fold sources 47.25/9 um, the es
 
 ### Why the fold bottom mirror was left at 10/15 um
 
+The mirror is now 20/15 um, for the fold's headroom (failure note "Fold at the saturation edge, and a replica held off"). The tables in this note are from the 10/15 um mirror and were not rerun, and `make offset-shares` has not been run since.
+
 The mirror's share also falls as 1/L at a fixed W/L, but its gate node gb sets a pole-zero pair near 6.5 MHz, and the pole falls as 1/L squared. With the mirror at 13/19.5 um the stability bench lost about 5 deg at every corner (column load, 54.5 deg at ff_hot with the 0.93 pF Miller capacitors, 57.4 deg with 1.06 pF), for a buffer sigma of about 1.93 mV instead of 2.00 mV. The mirror's overdrive cannot rise either, since at ss_cold its drain sits at 0.38 V against a saturation voltage of 0.30 to 0.32 V.
 
 ## Checks against the samples

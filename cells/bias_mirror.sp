@@ -14,7 +14,7 @@ xmnd nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.4 l=4.5 ad=3.886 as=3.886 p
 
 * CASCODE LINES
 xmpc ncas pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ 1 uA
-xmnc ncas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.18 l=20 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ narrow diode, about 1.5 V; 1.18 um puts ip midway between xmnbb's Vdsat at ss_cold and xmncb's at ff_hot
+xmnc ncas ncas vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow diode, about 1.55 V; 1 um leaves xmnbb 0.2 V above Vdsat at the cold corners and xmncb 0.2 V above its own at ff_hot
 xmnq pcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=4.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 1 uA
 xmpq pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.94 l=10 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 $ narrow diode, about vdd - 1.75 V; 0.94 um puts the fold sources 0.2 V above Vdsat at ss_cold and the cascodes 0.2 V above theirs at ff_hot
 

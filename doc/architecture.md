@@ -277,7 +277,7 @@ ideal source drives an analog block. The power bench runs the synthesised sequen
 | Loop crossover with the column load | at least 1.1 MHz at 0.5 and 4.25 V | step 4 settles to 0.2 mV in 2.5 us after slewing |
 | Slew at the far end | at least 3 V/us | 3.75 V in 1.25 us |
 | Fold and cascode headroom | Vds - Vdsat at least 0.2 V at every corner and level as the aim, 0.15 V as the row | the drawn buffer's rail drops come out of it |
-| Class-AB quiescent current | about 45 uA | output gm near 1.3 mS against the column's admittance |
+| Class-AB quiescent current | about 45 uA | output gm near 1.0 mS against the column's admittance |
 | Phase margin | 60 degrees design target at 2.375 V, column and 1 pF loads | row is 55 |
 | Level shifter | flips with a pull-down to pull-up current ratio of 2 or more at ss, -40 C, vdd 5.25 V, vddl 1.6 V | that crossing lies in no corner |
 
@@ -300,38 +300,46 @@ the rest of their current down to ga and gp. At the bottom, the N cascodes xmnca
 ncas) sit on ip2 and ip1 above the mirror xmnba and xmnbb, whose gate gb is xmnca's drain. gp and
 gn drive the output pair, and xmpab and xmnab float between them as the class-AB control. On the
 mirror side xmpfa alone joins ga to gb. Its NMOS partner was taken out. gb is set by xmnba's
-Vgs at the fold current and stands above gn (0.25 to 0.46 V with the earlier 10 um mirror,
-0.13 to 0.28 V now), and that difference held the partner in cut-off at 0.04 to 1.6 nA.
+Vgs at the fold current and stood 0.25 to 0.46 V above gn with the earlier 10 um mirror and the
+48 um output NMOS, and that difference held the partner in cut-off at 0.04 to 1.6 nA. It is
+0.03 to 0.16 V now.
 
 The two cascode lines come from 1 uA diodes in bias_mirror:
 
 | Line | Diode | Voltage | Sets |
 |---|---|---|---|
 | pcas | xmpq, 0.94/10 um PMOS | vdd - 1.72 to vdd - 1.81 V | Vds of xmpta and xmptb, 0.41 to 0.60 V |
-| ncas | xmnc, 1.18/20 um NMOS | 1.41 to 1.53 V | ip1 and ip2, 0.39 to 0.56 V |
+| ncas | xmnc, 1/20 um NMOS | 1.48 to 1.60 V | ip1 and ip2 |
 
 The bottom of the fold is the tight part. Both xmnbb and xmncb must fit under gn, the output
-NMOS's Vgs, which falls to 0.80 V at ff_hot while the mirror's Vdsat rises with temperature.
-xmnba and xmnbb are therefore 20/15 um rather than 10/15 um, which lowers their Vdsat by about
-0.1 V and costs 1.9 deg of phase margin with the column load at ff_hot through the larger gate
-capacitance on gb. Both diodes give a voltage difference that grows with temperature, whereas
-the window for ip shrinks at ff_hot, so ncas is placed to split the shortfall between xmnbb at
-ss_cold and xmncb at ff_hot.
+NMOS's Vgs, while the mirror's Vdsat and ip1 both rise with temperature. Three choices make
+room there:
+
+- xmnba and xmnbb are 20/15 um rather than 10/15 um, which lowers their Vdsat by about 0.1 V.
+- xmno is 15/1 um rather than 48/1 um, with xmnd1 at 1/1 um to keep the ratio of 15 and the
+  quiescent current near 45 uA. gn rises from 0.81 to 0.92 V at ff_hot and from 0.90 to 1.01 V
+  at tt, and xmno's gm falls from 0.60 to 0.38 mS at tt.
+- xmnc is 1/20 um, which places ip1 0.2 V above xmnbb's Vdsat at the cold corners and still
+  leaves xmncb 0.2 V at ff_hot.
+
+The larger gate on gb cost 1.9 deg of phase margin with the column load at ff_hot, and the
+narrower output NMOS costs almost none, which left 56.6 deg. The Miller capacitors xcmp and xcmn
+are therefore 23 x 23 um (1.07 pF), and the worst phase margin is now 59.6 deg with the column
+load (ff_hot) and 69.6 deg with 1 pF (ff_cold). The lowest crossover with the column load falls
+from 1.26 to 1.14 MHz (ss_hot), still above the 1.1 MHz budget.
 
 Least Vds - Vdsat from the headroom bench (extracted core, in volts):
 
 | Corner | Fold sources | P cascodes | Mirror | N cascodes | Least, device and level |
 |---|---|---|---|---|---|
-| tt | 0.266 | 0.451 | 0.188 | 0.337 | 0.188, xmnbb, 4.25 V |
-| ss_cold | 0.205 | 0.728 | 0.161 | 0.538 | 0.161, xmnbb, 4.25 V |
-| ss_hot | 0.308 | 0.296 | 0.211 | 0.225 | 0.189, buf_input's xmnt, 0.5 V |
-| ff_cold | 0.213 | 0.640 | 0.165 | 0.469 | 0.165, xmnbb, 4.25 V |
-| ff_hot | 0.309 | 0.216 | 0.226 | 0.161 | 0.156, buf_input's xmnt, 0.5 V |
+| tt | 0.266 | 0.451 | 0.243 | 0.392 | 0.236, buf_input's xmnt, 0.5 V |
+| ss_cold | 0.205 | 0.728 | 0.211 | 0.589 | 0.205, xmpta, 2.375 V |
+| ss_hot | 0.308 | 0.296 | 0.279 | 0.291 | 0.189, buf_input's xmnt, 0.5 V |
+| ff_cold | 0.213 | 0.640 | 0.208 | 0.511 | 0.208, xmnbb, 4.25 V |
+| ff_hot | 0.309 | 0.216 | 0.284 | 0.221 | 0.155, buf_input's xmnt, 0.5 V |
 
-The fold sources and both cascode pairs clear 0.2 V everywhere. The mirror at the cold corners
-and xmncb at ff_hot do not, with 0.16 V left, and a further widening of the mirror would take
-the phase margin row too close. Raising gn, for instance with a narrower output NMOS at the
-same quiescent current, would be the next step there, and it has not been tried.
+Every fold source, cascode and mirror device clears 0.2 V at every corner and level. The least
+of the bench at ss_hot and ff_hot is buf_input's N tail at 0.5 V, which is outside the fold.
 
 ## Benches and sign-off
 

@@ -10,7 +10,9 @@
 
 - xmpq is 0.94/10 um instead of 2/10 um, so pcas sits 1.72 to 1.81 V under vdd and the fold sources have 0.41 to 0.60 V. They clear their Vdsat by at least 0.205 V, and the P cascodes theirs by at least 0.216 V.
 - xmnba and xmnbb are 20/15 um instead of 10/15 um, which lowers their Vdsat by about 0.1 V. The larger gate on gb costs phase margin: the worst column-load figure went from 58.7 to 56.8 deg (ff_hot). At 30 um it fell to 55.1 deg, which is why the mirror was not made wider.
-- xmnc is 1.18/20 um instead of 1.2/20 um, which balances xmnbb at ss_cold against xmncb at ff_hot, both at 0.161 V.
+- xmno is 15/1 um instead of 48/1 um, and xmnd1 1/1 um instead of 3.2/1 um, so the ratio of 15 and the quiescent current near 45 uA hold. gn rises from 0.81 to 0.92 V at ff_hot, and that leaves room for both xmnbb and xmncb.
+- xmnc is 1/20 um instead of 1.2/20 um, which lifts ncas and ip1 by about 0.05 V for the mirror at the cold corners.
+- xcmp and xcmn are 23 x 23 um (1.07 pF) instead of 21.5 x 21.5 um. This brings the worst column-load phase margin from 56.6 deg, with the narrower xmno alone, to 59.6 deg (ff_hot).
 - xmnfa is removed. xmpfa alone carries the mirror branch, and gb is set by the mirror.
 
-The least margin is now 0.156 V (buf_input's N tail at 0.5 V, ff_hot) against 0.057 V before. The project row `headroom` holds it to 0.15 V. The fold sources and cascodes meet the 0.2 V aim at every corner, and the mirror at the cold corners and xmncb at ff_hot do not (0.161 to 0.165 V).
+Every fold source, cascode and mirror device now clears its Vdsat by at least 0.205 V (xmpta at ss_cold, the mirror 0.208 V at ff_cold). The least margin of the headroom bench is 0.155 V against 0.057 V before, set by buf_input's N tail at 0.5 V at ff_hot, which is outside the fold. The project row `headroom` holds it to 0.15 V.

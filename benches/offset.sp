@@ -1,11 +1,13 @@
-* Jacaranda-Hold output offset: one 2.375 V line from power-up
+* Jacaranda-Hold output offset: one 2.375 V line after power-up, on settled bias lines
 .include ../cells/channel.sp
 .include seq_rtl_view.sp
 .include column_load.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LINE TIMING
-.param tl=6u te=1.49u tr=2n
+* e0 is 26 clock periods after the first that the reset rule allows, so that the line is read
+* on settled bias lines. The first line itself is the first_line bench's.
+.param tl=6u te=1.99u tr=2n
 .csparam te={te}
 
 .include line_drive.sp
@@ -32,10 +34,21 @@ xcol near far 0 column_load
 .tran 1n {te+5.9u} 0 5n
 .control
 set num_threads=1
-save v(far)
+save v(far) v(xdut.pb) v(xdut.nb)
 run
 meas tran held avg v(far) from={te+5.6u} to={te+5.9u}
 let offset_mv = (held - 2.375)*1000
 print offset_mv
+
+* BIAS AT E0
+* Distance of pb and nb at e0 from their values in the reading
+meas tran pb_e0 find v(xdut.pb) at={te}
+meas tran nb_e0 find v(xdut.nb) at={te}
+meas tran pb_settled avg v(xdut.pb) from={te+5.6u} to={te+5.9u}
+meas tran nb_settled avg v(xdut.nb) from={te+5.6u} to={te+5.9u}
+let pb_at_e0_mv = (pb_e0 - pb_settled)*1000
+let nb_at_e0_mv = (nb_e0 - nb_settled)*1000
+print pb_at_e0_mv
+print nb_at_e0_mv
 .endc
 .end

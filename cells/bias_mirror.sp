@@ -1,4 +1,4 @@
-* Buffer bias: reference diode and the mirror, cascode and islow lines
+* Buffer bias: reference diode, the mirror, cascode and islow lines, and the start-up of pb
 .subckt bias_mirror ibias nb pb ncas pcas islow vdd vss
 
 * REFERENCE
@@ -20,6 +20,15 @@ xmpq pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=
 
 * SLOW-EDGE CURRENT
 xmns islow ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=4.5 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ 1 uA sink, saturated above 0.3 V
+
+* START-UP
+* xmsp pulls pb down from vdd at power-up, which xmnp's 5 uA alone takes more than a
+* microsecond to do against the fold sources' gates. The detector xmsd is a fifth of xmpd
+* against a 0.5 uA sink, so sd rises to vdd as pb comes within a few tens of millivolts of
+* its settled value, and xmsp then sits with its gate about 1.3 V above its source.
+xmsd sd pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.75 l=9 ad=1.957 as=1.957 pd=14.08 ps=14.08 $ 1 uA at the settled pb
+xmss sd ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.35 l=4.5 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ 0.5 uA, half the detector's current
+xmsp vss sd pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 43 to 96 uA peak; 2/1 took pb 110 mV below settled at tt, 0.5/4 left it 4 mV high at 1.49 us
 
 * ESTIMATED WIRE LOADS
 cibias ibias vss 20f $ estimated wire load, channel pin to the reference diode, about 200 um

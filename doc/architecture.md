@@ -62,6 +62,8 @@ Logic rules:
 - Reset opens every switch at once and enters step 5's drain count, so SW2 closes 62 clock
   periods (1.24 us) after reset is released and never while SW3's slow edge may still conduct.
   A slot before then is ignored, so the first slot must come at least 62 periods after release.
+  At power-up, reset is released once vdd, vddl and ibias have reached their levels, and the
+  bias lines have settled by that first slot (see "Bias start-up" below).
   A reset during a line aborts it, and the column holds an uncompensated level until the next
   line. Hold then lasts until a slot. Six of the eight outputs come straight from flip-flops,
   and s4 and s4n from one gate on a rising-edge and a falling-edge flip-flop, which never change
@@ -74,11 +76,70 @@ instant, and SW3's slow edge kept it on for about 0.8 us after SW2 had closed, j
 out (design review, R11). The reset bench (`benches/reset.sp`) puts a 200 ns reset pulse 1.4 us
 into a line's step 4. With the plan's reset, SW2 and SW3 conducted together for 1349 ns at
 ss_hot; with this one they never do, at all five corners. The benches release reset at 205 ns and
-put the first e0 at 1.49 us, after the drain count.
+put the first e0 at 1.49 us, after the drain count. The first_line bench puts it at 1.47 us, the
+first that the rule allows with a slot synchronous to clk.
 
 The drain count was 50 edges in the plan. With mismatch, phi3 at ss_hot reaches 1 V a mean 849 ns
 and at worst 945 ns over 30 samples after s3 falls, against 1010 ns to SW2's closing, about
 3.2 sigma. It is 60 edges (1.2 us) now, which still ends step 6 inside the 4 us blank.
+
+### Bias start-up
+
+Every bias line comes from the 10 uA into the reference diode. pb is pulled down from vdd by
+xmnp (5 uA) against about 6 pF of gate capacitance, mostly the 105/20 um fold sources, and nb,
+ncas and the other lines mirrored from pb cannot start until pb has arrived. Alone, xmnp brought
+pb within 2 mV of its settled value only about 3 us after the supplies rose, so the first line
+that the reset rule allows was sampled and copied on a moving bias.
+
+The bias mirror therefore has a start-up pull-down on pb:
+
+| Device | Nodes | Size | Role |
+|---|---|---|---|
+| xmsd | sd from vdd, gate pb | 6.75/9 P | detector, a fifth of xmpd, 1 uA at the settled pb |
+| xmss | sd to vss, gate ibias | 1.35/4.5 N | 0.5 uA from the reference |
+| xmsp | pb to vss, gate sd | 1/2 P, well on vdd | pull-down while sd is low |
+
+While pb is high, xmsd carries less than xmss sinks, sd is low and xmsp pulls pb down with 43 to 96
+uA. As pb comes within a few tens of millivolts of its settled value, xmsd takes over, sd goes to
+vdd, and xmsp is left with its gate 1.10 to 1.36 V above its source. Its channel current is then
+below 1e-28 A at every corner (study deck `study/bias_start.sp`, which saves it, run with `signoff
+sim study/startup.toml bias_start --at tstop=4u --corner CORNER`), and its source junction sits
+reverse biased against the well on vdd, so it adds neither noise nor a measurable leakage to pb.
+The detector's 0.5 uA flows from vdd to vss only. The pull-down's strength is a compromise: 2/1
+took pb 110 mV below its settled value at tt, and 0.5/4 left it 4 mV high at 1.49 us. nb needs no
+start-up of its own, because it follows pb through xmpn once pb has arrived. The start-up acts on
+pb's level, not on the supply's edge. With vdd, vddl and ibias rising over 10 us (`signoff sim
+study/startup.toml bias_start --at tramp=10u`, ss_hot and ff_cold), pb tracked the ramp with at
+most 0.6 uA through xmsp and stood within 0.5 mV of settled, and nb within 0.4 mV, at the first e0
+that the rule then allows.
+
+The first_line bench (`benches/first_line.sp`) raises vdd, vddl and ibias together from 0 in
+200 ns, releases reset at 205 ns and takes a 0.5 V and a 4.25 V pixel at e0 = 1.47 us, the first
+slot that the reset rule allows, with the same pixel stream as the other line benches on the
+video through the reading. It prints the held error, the distance of pb and nb at e0 from
+their values in the reading, and xmsp's gate drive in the reading (pulldown_off_v). A run of both
+levels took 70 to 85 s of CPU time a corner.
+
+Distances from settled at e0 are in mV, on the 0.5 V line before the start-up and on the 0.5 V /
+4.25 V lines with it. Held errors are in mV.
+
+| Corner | pb, before | nb, before | pb, now | nb, now | 0.5 V held, before / now | 4.25 V held, before / now |
+|---|---|---|---|---|---|---|
+| tt | +182.5 | -502.8 | -0.02 / +0.77 | -1.42 / -0.59 | +12.21 / +0.23 | +3.13 / -0.44 |
+| ss_cold | +287.7 | -756.2 | +0.07 / +1.74 | -2.26 / -1.22 | +9.74 / -0.02 | +5.97 / -0.81 |
+| ss_hot | +197.0 | -477.3 | +1.98 / +2.63 | -3.31 / -2.15 | +9.59 / +0.35 | +9.01 / -0.83 |
+| ff_cold | +171.1 | -554.6 | -1.23 / -0.03 | -0.64 / +0.03 | +12.09 / +0.09 | -0.68 / -0.27 |
+| ff_hot | +137.6 | -162.5 | -0.34 / -0.06 | -0.69 / +0.12 | +3.35 / +0.91 | +1.22 / +0.23 |
+
+The figures are from `signoff sim signoff/jacaranda.toml first_line --corner CORNER`. Those before
+the start-up are from the same bench on the previous cell, `signoff sim study/startup.toml
+first_line -D bias_mirror=study/bias_mirror_before.sp --corner CORNER`, read from the run logs,
+since the pull-down figures have nothing to measure there and void the run. The offset bench reads
+its line at e0 = 1.99 us, 26 clock periods later, so that its mismatch samples are taken on settled
+bias lines, and prints pb's and nb's distance from settled at that e0. In `signoff sim
+signoff/jacaranda.toml offset --corner tt -j 2` these were within 0.16 mV in all 30 samples, which
+had a mean of +0.43 mV and a sigma of 2.72 mV. On the first line the mean had been -3.54 mV (design
+review, R17).
 
 ## Why it works, and what is left
 
@@ -235,7 +296,7 @@ and the matched input devices of the buffer.
 | buf_input | N-SF and P-SF on h and on fb, N pair, P pair, their tails, the h-side boost, drain keep-alive | h fb in1 in2 ip1 ip2 nb pb phi4 phi4b vdd vss |
 | acc_core | sample_net and buf_input | vin h fb out phi1..phi4b in1 in2 ip1 ip2 nb pb vdd vss |
 | buf_output | summing loads, unity inverting stage, class-AB output, Miller capacitors | in1 in2 ip1 ip2 out nb pb ncas pcas vdd vss |
-| bias_mirror | diode from ibias, mirrors to every bias line | ibias nb pb ncas pcas islow vdd vss |
+| bias_mirror | diode from ibias, mirrors to every bias line, start-up pull-down on pb | ibias nb pb ncas pcas islow vdd vss |
 | level_shift | cross-coupled 1.8 V to 5 V shifter, 5 V devices only | in inb out outb vdd vss |
 | phase_drv | matched phi and phibar drivers | in inb phi phib vdd vss |
 | phase_drv_slow | as phase_drv, turn-off edge limited by islow | in inb phi phib islow vdd vss |
@@ -287,9 +348,9 @@ Power at the typical corner, against the 1 mW row:
 | Input followers (4 by 5 uA) and pair tails (2 by 6 uA) | 32 uA | 160 uW |
 | Summing and inverting stages | 22 uA | 110 uW |
 | Class-AB quiescent | 45 uA | 225 uW |
-| Bias mirror, including the 10 uA reference | 18 uA | 90 uW |
+| Bias mirror, including the 10 uA reference and the start-up detector | 18.5 uA | 92.5 uW |
 | Phase generator, sequencer and clock at 1.8 V | | 60 uW |
-| Total | | 645 uW |
+| Total | | 647.5 uW |
 
 ## Benches and sign-off
 
@@ -311,7 +372,8 @@ from 0.5 to 4.25 V and back after step 6, and prints the shift of the held level
 |---|---|---|---|
 | channel | whole channel and logic, lines at 4.25, 0.5, 2.375 V, each after a far level | err_0v5_mv, err_2v375_mv, err_4v25_mv, error_mv | held_error_*, function_typical, function_corners |
 | levels | command (`tools/levels_bench.py`): nine levels 0.5 to 4.25 V in alternating order on the transistors, the three block runs of the model's parameters, and the model at the same nine levels | inl_mv, agree_mv | inl, model_agreement |
-| offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
+| offset | one 2.375 V line, e0 26 clock periods after the first that reset allows | offset_mv, pb_at_e0_mv, nb_at_e0_mv | offset_sigma (30 samples, tt) |
+| first_line | the first line after power-up at 0.5 and 4.25 V, supplies and ibias from 0, e0 the first that reset allows | error_mv, pb_at_e0_mv, nb_at_e0_mv, pulldown_off_v | first_line (project) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
 | stability | AC, loop broken at fb, input at twelve levels from 0.5 to 4.25 V, including both follower cut-offs; a level without a 0 dB crossing voids the run | pm_column_deg, pm_1pf_deg | phase_margin_* |
 | power | one 20 us line with a 3.75 V pixel, sequencer as kit cells; 4.7 us from e0 simulated, the rest of the line taken at its periodic hold power | power_mw | power |

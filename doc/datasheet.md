@@ -38,7 +38,9 @@ slot high:
 SW2 and SW3 are never on together, also through a reset. The column's far end has settled
 before the line ends. A reset opens every switch, and SW2 closes 62 clock periods (1.24 us)
 after reset is released, through the synchroniser and the drain count; the first slot must come
-after that.
+after that. At power-up, reset must be held until vdd, vddl and ibias have reached their levels.
+The bias has then settled by the first slot that the rule allows, and that line holds its level
+as any other.
 
 ![Switch phases](plots/switch_timing.png)
 

@@ -26,6 +26,14 @@ def test_least_typical_greatest_in_either_order(tmp_path, order):
     assert datasheet_table.summary(values, {}, "inl") == ("0.9", "1.2", "1.65", "mV", "tt, ss_hot, ff_cold")
 
 
+def test_corner_of_a_row_taken_at_levels(tmp_path):
+    rows = [("first_line", "\"tt level=0.5\"", 0.23, "mV"), ("first_line", "\"tt level=4.25\"", -0.44, "mV"),
+            ("first_line", "\"ss_hot level=4.25\"", -0.83, "mV")]
+    values_path, _ = write_run(tmp_path, rows)
+    values = datasheet_table.read_values(values_path)
+    assert datasheet_table.summary(values, {}, "first_line") == ("-0.83", "-0.44 to 0.23", "0.23", "mV", "tt, ss_hot")
+
+
 def test_sigma_comes_from_the_report(tmp_path):
     values_path, _ = write_run(tmp_path, [("offset_sigma", "\"tt, sigma of 30 samples\"", 3.245, "mV")])
     values = datasheet_table.read_values(values_path)

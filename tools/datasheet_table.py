@@ -27,6 +27,8 @@ ROWS = [
     ("uniform_history", "Spread of the held level after 0.5 V, after itself and after 4.25 V"),
     ("video_feedthrough", "Held 2.375 V moved by a 3.75 V video step in the hold"),
     ("reset_next_line", "Held error of the first line after a reset in step 4"),
+    ("first_line", "Held error of the first line after power-up, 0.5 and 4.25 V"),
+    ("headroom", "Least Vds - Vdsat of the saturated buffer and bias devices"),
     ("model_agreement", "Model against transistors, nine levels, largest difference"),
 ]
 KIT_CELL = "sky130_fd_sc_hd__"
@@ -127,7 +129,7 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{path}: {line['row']} at {line['where']}: '{line['value']}' is not a number")
-            corner = line["where"].split("_sample")[0]
+            corner = line["where"].split("_sample")[0].split()[0]
             values.setdefault(line["row"], {"unit": line["unit"], "corners": {}})
             values[line["row"]]["corners"].setdefault(corner, []).append(value)
     return values

@@ -1,23 +1,17 @@
 * Jacaranda-Hold block run: the buffer's slew and settling at the far end of the column
 
-* SUPPLIES AND BIAS
-vdd vdd 0 {vdd}
-ibias 0 ibias_src 10u
-ribias ibias_src 0 10meg
-rbias ibias_src ibias 1k
+.include drive.sp
 
 * PHASES
-* Every switch open and the boost off, each gate behind 1 kohm.
-vphi_off phi_off 0 0
-vphi_on phi_on 0 {vdd}
-rphi1 phi_off phi1 1k
-rphi1b phi_on phi1b 1k
-rphi2 phi_off phi2 1k
-rphi2b phi_on phi2b 1k
-rphi3 phi_off phi3 1k
-rphi3b phi_on phi3b 1k
-rphi4 phi_off phi4 1k
-rphi4b phi_on phi4b 1k
+* Every switch open and the boost off.
+vs1 s1_src 0 0
+vs1n s1n_src 0 {vddl}
+vs2 s2_src 0 0
+vs2n s2n_src 0 {vddl}
+vs3 s3_src 0 0
+vs3n s3n_src 0 {vddl}
+vs4 s4_src 0 0
+vs4n s4n_src 0 {vddl}
 
 * STEP
 * 0.5 to 4.25 V and back on h, with 1 ns edges through 1 kohm.
@@ -29,7 +23,6 @@ rvid vin_src vin 200
 * CORE, BUFFER AND COLUMN
 xcore vin h out out phi1 phi1b phi2 phi2b phi3 phi3b phi4 phi4b in1 in2 ip1 ip2 nb pb vdd 0 acc_core
 xout in1 in2 ip1 ip2 out nb pb ncas pcas vdd 0 buf_output
-xbias ibias nb pb ncas pcas islow vdd 0 bias_mirror
 xcol out far 0 column_load
 
 .tran 1n 6u 0 5n

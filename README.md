@@ -33,8 +33,11 @@ measured from the drawing (`make stress-netlist`), so that the kit's layout-stre
 drawn diffusions. buf_output, bias_mirror, the phase generator and the sequencer's kit cells are
 simulated from their schematics with estimated wire loads. The channel, levels and uniform
 benches read the held level while the video carries a seeded pixel stream, from the end of blank
-through the reading. Only model_agreement involves the real-number model, which it compares with
-the transistors at the nine levels. Margin is the distance from the worst figure to the limit.
+through the reading. Only model_agreement and the project's model_agreement_offgrid involve the
+real-number model. The levels bench compares it with the transistors at the nine levels and the
+levels_offgrid bench at four levels between them; both take the model's parameters from block runs
+of their own (`benches/blocks/`), none of which completes step 6. Margin is the distance from the
+worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
@@ -129,7 +132,7 @@ Other targets:
 | `make residues` | held-error ledger of the channel bench at `RESIDUE_CORNER` (ss_hot by default) |
 | `make history-probe` | what moves under the floating h on a uniform field, at `HISTORY_CORNER` |
 | `make offset-shares` | the buffer alone at 2.375 V, each device group's share of its offset sigma (`doc/offset_shares.md`) |
-| `make linearity` | the levels bench's block runs at every corner, then the model alone over 256 levels, into `build/linearity/` |
+| `make linearity` | the levels bench's block runs (17 levels) at every corner, then the model alone over 256 levels, into `build/linearity/` |
 | `make crossings` | each block's shortest bench at the two crossed corners (`doc/crossings.md`) |
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |

@@ -310,7 +310,8 @@ from 0.5 to 4.25 V and back after step 6, and prints the shift of the held level
 | Bench | What it runs | Figures | Rows |
 |---|---|---|---|
 | channel | whole channel and logic, lines at 4.25, 0.5, 2.375 V, each after a far level | err_0v5_mv, err_2v375_mv, err_4v25_mv, error_mv | held_error_*, function_typical, function_corners |
-| levels | command (`tools/levels_bench.py`): nine levels 0.5 to 4.25 V in alternating order on the transistors, the three block runs of the model's parameters, and the model at the same nine levels | inl_mv, agree_mv | inl, model_agreement |
+| levels | command (`tools/levels_bench.py`): nine levels 0.5 to 4.25 V in alternating order on the transistors, beside the six block runs of the model's parameters, and the model at the same nine levels | inl_mv, agree_mv | inl, model_agreement |
+| levels_offgrid | command (`tools/levels_bench.py --offgrid`): 0.734, 4.016, 1.672 and 3.078 V in that order on the transistors, with the same kind of history, beside the same block runs, and the model at those levels | agree_mv | model_agreement_offgrid (project) |
 | offset | one 2.375 V line from power-up | offset_mv | offset_sigma (30 samples, tt) |
 | settle | 0.5 to 4.25 V and back, read at the far end | settle_us | settling |
 | stability | AC, loop broken at fb, input at twelve levels from 0.5 to 4.25 V, including both follower cut-offs; a level without a 0 dB crossing voids the run | pm_column_deg, pm_1pf_deg | phase_margin_* |
@@ -449,49 +450,85 @@ its layout key in `signoff/jacaranda.toml`, loses its estimated wire loads, and 
 
 `model/channel_model.sv` is a real-number SystemVerilog model of the channel, switched by the real
 `rtl/sequencer.sv`. Its input and output are real (vin in V, out at the far end of the column in
-V), and it steps its continuous part every 0.5 ns. It follows the ACC-SH sequence node by node:
+V), and it steps its continuous part every 0.5 ns. It follows the ACC-SH sequence node by node,
+and every switch event is a charge balance on the nodes it leaves floating:
 
-- SW1 and SW2 on: a and h relax to vin with the tracking time constant.
-- SW2 opens: h steps by SW2's pedestal. With SW1 still on, the rest of SW2's charge returns to the
-  source; with SW1 off (a reset) it stays on a.
-- SW3 on: a relaxes to out with the copy time constant. SW3 opens: a steps by SW3's charge over C1.
-- SW2 closes: charge sharing between C1 and C2' less the charge the channel takes back,
+- SW1 and SW2 on: a and h relax to vin with the tracking time constant of the level.
+- SW2 opens: h takes SW2's h share and the settling charge, `V(h) += (Q2h + Qs)/C2'`. With SW1
+  still on, the rest of SW2's charge returns to the source; with SW1 off (a reset) it stays on a,
+  `V(a) += (Q2 - Q2h)/C1`.
+- SW3 on: a relaxes to out with the copy time constant. SW3 opens: `V(a) += Q3/C1`.
+- SW2 closes: C1 and C2' share their charge, and the reformed channel takes Q2 back,
 
       V = (C1 * V(a) + C2' * V(h) - Q2) / (C1 + C2')
 
 - The buffer drives out toward V(h) plus its DC error at that level, slew-limited, then first
   order with the settling time constant.
 
-Every level-dependent quantity is a table at the nine levels, interpolated linearly. The
-parameters come from three block runs at the corner of the run, in `benches/blocks/`, each on the
-extracted core with the schematic buffer, bias and phase generator:
+The model reads its parameters from a file. A table gives one value at each level of `levels_v`,
+and the file sets how many levels there are; the model interpolates linearly between them and
+holds the end values outside. A file whose tables differ in length, or that holds an unknown
+name, a field that is not a number, or a missing quantity, stops the simulation.
 
-| Parameter | Unit | Block run |
+| Parameter | Unit | Meaning | Block run |
+|---|---|---|---|
+| c_a_f | F | C1: a to ground and to h with h held, at 2.375 V | caps |
+| c_h_f | F | C2': h to ground and to a with a held, plus Cin | caps, buffer |
+| q2_c | C | SW2's channel and overlap charge released on opening, all of it | sw2 |
+| q2_h_c | C | the part of it that stays on h | sw2 |
+| q_settle_c | C | charge put on h after SW2 opens by the input stage's settling and the output's move | sample |
+| q3_c | C | charge SW3's slow opening leaves on a | copy |
+| vos_v | V | buffer output minus input at DC into the column, offset and finite gain together | buffer |
+| tau_track_s | s | time constant with which the model's 29 ns of tracking leaves the step's remainder at SW2's opening, after a step from the far level | sample |
+| tau_copy_s | s | 63 % time of a's 0.1 V step to out through SW3, at 2.375 V | copy |
+| slew_v_per_s, tau_settle_s | V/s, s | 0.5 to 4.25 V and back on h, 20 to 80 % and 90 to 99 % at the far end; the slower edge is taken | output |
+
+The block runs are in `benches/blocks/`. Each runs one block, or the fewest blocks that load it as
+in the channel, at the corner of the bench, at 17 levels from 0.5 to 4.25 V. None of them closes
+SW2 after SW3 has copied, so no run holds step 6, and nothing the transistor decks measure reaches
+the model. Every gate is driven through its own level shifter and driver in phase_gen, from kit
+buffers fed with the sequencer's edge times, and islow comes from bias_mirror.
+
+| Run | Blocks | What it measures |
 |---|---|---|
-| c_a_f, c_h_f | F | hold: 1 nA at 100 kHz into a (every switch open) and into h (SW2 open), at each level |
-| vos_v | V | hold: the buffer's DC output minus its input into the column, at each level; it holds the offset and the finite gain |
-| tau_copy_s | s | hold: SW3's on-resistance at 2.375 V times c_a_f |
-| ped_h_v | V | switch: h at SW3's opening minus the pixel level, so the sample's own error and the drift of h during the copy are in it |
-| q3_c | C | switch: c_a_f times the move of a from SW3's opening to step 6 |
-| q2_c | C | switch: the charge that closing SW2 takes, from a at step 6 and h at SW3's opening, so the drift of h in the drain step is in it |
-| tau_track_s | s | switch: 63 % of the step from the held level to the pixel, from the video's mid-edge, at 2.375 V |
-| slew_v_per_s, tau_settle_s | V/s, s | output: 0.5 to 4.25 V and back on h, 20 to 80 % and 90 to 99 % at the far end; the slower edge is taken |
+| buffer | buf_input, buf_output, bias_mirror, column; h held through 1 MH | DC error by operating point, Cin by 1 nA at 100 kHz into h |
+| caps | sample_net with every switch open; a and h held through 1 MH | 2 x 2 impedance of a and h at 100 kHz |
+| sw2 | sample_net with SW1 on, a 200 ohm source at the level, Cin's value on h | h's step and the charge back into the source as SW2 opens |
+| sample | sample_net and the buffer, steps 1 to 3 from the far level, SW3 open | h's remainder of the step at SW2's opening, and h and a from then to 1.2 us after e0 |
+| copy | sample_net and the buffer, SW3 closing on a 0.1 V step and opening on its slow edge | a's 63 % time, and a and h from SW3's opening to 1.2 us later |
+| output | acc_core with every switch open, buf_output, column; a step on h | slew and settling at the far end |
 
-The switch run drives the phase generator's kit buffers from sources with the sequencer's edge
-times (no sequencer), and takes each level after the held level and video of the line before it
-in the levels bench, so the model meets the same history. No parameter is read from a channel
-bench. The levels bench prints `agree_mv`, the largest difference between the model and the
-transistors over the nine levels. `make linearity` runs the same block runs at every corner and
-the model alone over 256 levels, into `build/linearity/`.
+The inductors that hold a and h carry their leakage at DC and no test current, so that each node
+floats in a transient and sits at its level at DC. The sample run's h move holds SW2's own charge
+and, through the 21 fF between a and h, SW1's charge and the video's edge on a; both are taken out
+with the sw2 and caps figures, and what remains is the settling charge. The model does not hold
+the a to h capacitance as a quantity of its own, because the copy puts a back near h before SW2
+closes, which leaves under 0.1 mV of it.
 
-The model does not hold the boost's effect on the follower as a quantity of its own, nor leakage
-over more than one line: both are in the switch run's pedestal and charge at its own timing.
+acc_core is split into sample_net and buf_input for these runs. With the schematic, its own two
+subcircuits are used. The extracted netlist is flat, and each of its devices and wiring
+capacitors goes to the block whose ports and inner nets (xsample_*, xinput_*) hold all of its nets,
+so that the runs see the drawn devices with their stress terms and wiring; an element across the
+two blocks would stop the bench, and there is none.
+
+The levels bench starts the transistor deck, runs the block runs beside it in a second ngspice,
+and prints `agree_mv`, the largest difference between the model and the transistors over the
+nine levels. levels_offgrid does the same with four transistor lines between the nine
+(`benches/levels_offgrid.sp`, its own pixel stream with seed 4). The held levels are read from
+the decks' measure lines. `make linearity` runs the block runs at every corner and the model alone
+over 256 levels, into `build/linearity/`.
+
+The tracking is one exponential, so its time constant is set by the remainder that matters, not
+by the step's start: the 63 % time holds the video's edge and SW1's turn-on and left 2.3 mV of a
+3.75 V step at ss_hot, where the transistors leave under 0.4 mV (see the failure notes). An
+overshoot at SW2's opening, seen at tt between 1.4 and 3.5 V, is held as a remainder of 1e-6. The
+model holds no leakage over more than one line. The settling charge is measured after a step
+from the far level, which is the levels benches' history; after a small step it is smaller.
 
 The circuit fault `tests/faults/sw2_nmos_length.patch` draws and netlists SW2's NMOS with a 5 um
-gate in place of 0.5 um. On a patched copy, the linearity bench of `study/model.toml` at tt
-(in a copy of that configuration with nine levels in place of 256) moved the switch run's ped_h_v at 0.5 V from -7.7 mV to -84.0 mV and q2_c there from
--32 fC to -439 fC, and `signoff sim signoff/jacaranda.toml channel --corner tt` held 0.5 V at
-+8.66 mV, so `function_typical` fails. It is a `[[fault]]` of `signoff/jacaranda.toml`.
+gate in place of 0.5 um. On a patched copy, `signoff sim signoff/jacaranda.toml channel --corner
+tt` held 0.5 V at +8.66 mV, so `function_typical` fails. It is a `[[fault]]` of
+`signoff/jacaranda.toml`.
 
 ## Sequencer through the OpenROAD flow
 

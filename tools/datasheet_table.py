@@ -30,6 +30,7 @@ ROWS = [
     ("first_line", "Held error of the first line after power-up, 0.5 and 4.25 V"),
     ("headroom", "Least Vds - Vdsat of the saturated buffer and bias devices"),
     ("model_agreement", "Model against transistors, nine levels, largest difference"),
+    ("model_agreement_offgrid", "Model against transistors, four levels between the nine"),
 ]
 KIT_CELL = "sky130_fd_sc_hd__"
 EXTRACTED = ", extracted by the project"

@@ -368,7 +368,7 @@ eased.
        every corner; ``signoff sim study/study.toml history_probe``
 
 Review of SW1's tee and the shorter boost
-----------------------------------------
+-----------------------------------------
 
 The change to SW1 (first a single tee held at vss) and the boost's earlier end were read by one
 reviewer with no part in them, who ran short decks on the schematic and the extracted core
@@ -447,6 +447,121 @@ at e0 + 1.96 ns), the followers at 0.5 and 2.375 V under the shorter boost, the 
 four corners, and s4 from two flip-flops in RTL and in kit cells (9 mV at most on s4 with a reset
 while both flip-flops are high, ss_cold). It did not run the flow, the power, settle, stability,
 offset and reset benches, nor mismatch.
+
+Review of the model, the start-up and the fold
+----------------------------------------------
+
+The same three reviewers' rows R16, R17 and R19 to R21 concern the model, the bias start-up, the
+fold and two benches. Each was fixed at its cause, and no limit was eased. The figures named
+"CI" come from the fresh-clone CI run of f5c1797.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The model's agreement was met by construction. Its "switch" block run was the whole
+       channel without its sequencer, run through step 6 at the nine levels with the levels
+       bench's history, and q2 was solved back from its merged level with the inverse of the
+       model's step-6 equation. With C1 and C2' scaled by 0.5 to 3, agree_mv stayed within
+       0.2677 to 0.2679 mV at tt.
+     - high
+     - Six block runs, none of which closes SW2 after SW3 has copied, give the parameters at 17
+       levels: caps (C1, C2' and Cin), sw2 (SW2's charge and its split, its gate from its own
+       level shifter and driver, 200 ohm on the C1 side), buffer (offset and gain at DC into
+       the column), sample (steps 1 to 3, the tracking remainder and the settling charge), copy
+       (SW3 with phase_drv_slow, its charge and time constant) and output (slew and settling).
+       The model computes steps 2 to 6 from them by charge conservation. The first honest cut
+       missed at ss_hot (1.974 mV, off-grid 1.781 mV), because the 63 % tracking time held the
+       video's edge and SW1's turn-on; the tracking time constant now reproduces the remainder
+       the sample run measures at SW2's opening (failure note "Model agreement missed at ss_hot
+       with the 63 % tracking time").
+     - rows ``model_agreement`` and ``model_agreement_offgrid`` (project: 0.734, 1.672, 3.078
+       and 4.016 V), every corner, CI; off-grid 0.364 mV at ss_hot (``signoff sim
+       signoff/jacaranda.toml levels_offgrid``); ``tests/test_model.py`` (c_h_f doubled and q2
+       halved each push agree_mv past 1.5 mV, unequal C1 and C2' in both orders, the ACC case
+       exact)
+   * - R17
+     - The first line after power-up was held on an unsettled bias. With the supplies and ibias
+       rising together from 0 and the first slot at the first e0 the reset rule allows
+       (1.47 us), pb stood 138 to 288 mV above its settled value and nb 163 to 756 mV below it,
+       and that line held 0.5 V at +12.21 mV at tt and 4.25 V at +9.01 mV at ss_hot (first_line
+       bench on the old bias cell, ``study/startup.toml``). The 6 pF of the fold sources' gates
+       on pb were pulled down by xmnp's 5 uA alone, and nb waited for pb. The offset bench read
+       this line, so its samples shared a mean of -3.54 mV.
+     - medium
+     - A start-up pull-down on pb in the bias mirror (xmsp, 1/2 um PMOS), turned off by a
+       detector (xmsd, a fifth of xmpd, against a 0.5 uA sink) once pb is within a few tens of
+       millivolts of its settled value. It peaks at 43 to 96 uA and, in operation, sits 1.10 to
+       1.36 V beyond its threshold with under 1e-28 A. At e0, pb and nb are within 2.7 and
+       3.4 mV of settled at every corner. The offset bench reads a line 26 clock periods later,
+       where pb and nb are within 0.16 mV of settled in every sample, and prints both distances
+       (failure note "First line after power-up held on an unsettled bias").
+     - row ``first_line`` (project, 0.5 and 4.25 V, every corner, within 5 mV): worst 0.91 mV
+       on the first cut; offset bench mean +0.43 mV, sigma 2.72 mV at tt (``signoff sim
+       signoff/jacaranda.toml offset``)
+   * - R19
+     - At ss_cold the fold sources had Vds 0.27 V against Vdsat 0.21 V and the fold mirror
+       0.39 V against 0.32 V, and xmnfa carried 0.04 to 1.6 nA: its source gb sat 0.25 to
+       0.46 V above gn, so it replicated nothing. The least Vds - Vdsat over the saturated
+       devices was 0.057 V (xmpta, ss_cold) on the old cells.
+     - low
+     - pcas from a 0.94/10 um diode, ncas from a 1/20 um diode, the mirror at 20/15 um, the
+       output NMOS at 15/1 um with its class-AB stack at the same ratio (gn 0.11 V higher), and
+       Miller capacitors of 1.07 pF. xmnfa is removed, and gb is set by the mirror. Every fold
+       source, cascode and mirror device clears its Vdsat by at least 0.205 V at every corner,
+       in five recorded attempts (attempts note "Fold bottom headroom"). The worst column-load
+       phase margin went from 58.7 to 59.6 deg.
+     - row ``headroom`` (project, at least 0.15 V, every corner; the least, 0.155 V at ff_hot,
+       is buf_input's N tail at 0.5 V, in the drawn core, unchanged); stability rows
+   * - R20
+     - From a path with a capital letter, d_cosim could not open the sequencer, and the levels
+       bench still exited 0 with figures (held levels near 3.24 V, inl_mv 12.5). ngspice
+       lower-cases the image path in the d_cosim model's arguments, quotes and all, warns of a
+       port-count mismatch and runs on with the digital outputs at 0.
+     - low
+     - The bench copies the sequencer's image into its run folder and names it there by its
+       bare file name. It fails a run on the co-simulator's open error and on a port-count
+       mismatch, read from ngspice's output while it runs, and stops ngspice at once (failure
+       note "Levels bench figures from a dead co-simulation"). The benches that signoff runs
+       directly keep the absolute image path and are not covered by this.
+     - ``tests/test_levels_bench.py``: a short co-simulation deck run from a copy under
+       ``Jacaranda-Hold/Copy`` gives the right switch levels, and an image at a capitalised path
+       and a model with three inputs in place of four both fail
+   * - R21
+     - The stability bench drove phi1 to phi4b from DC sources and loaded phase_drv_slow's
+       islow with a 2/2 diode in place of its two 1/4 units.
+     - low
+     - The bench holds the channel in tracking with tie cells, through the channel's kit
+       buffers and its own phase_gen, as the track bench does. The phase margins moved by
+       under 0.1 deg (ff_hot column 58.62 deg against 58.68 deg in the CI run of a66a186, tt
+       62.73 deg against 62.80 deg, ``signoff sim signoff/jacaranda.toml stability``).
+     - rows ``phase_margin_column`` and ``phase_margin_1pf``, every corner
+
+The same review also found the following, each now repaired.
+
+- The C1 trim unit (1.0 um, 2.6 fF, 0.11 % of C2 + Cin) set none of the balance, which came
+  from the switches' wiring and junctions on a. The trim unit now sits on h at the centre of
+  the array, 1.4 um on a side, and takes the excess of a. The balance went from +0.44, +0.50
+  and +0.30 % to -0.04, -0.00 and -0.15 % at tt, ss_hot and ff_cold (``signoff run
+  signoff/acc_core.toml``, SIGNOFF PASS). The layout script reads the unit's net and side from
+  the cell file. The channel bench on the extracted core moved by at most 0.03 mV at tt, ss_hot
+  and ff_hot.
+- ``tools/crossing_ls.py`` had no test and passed over a value it could not parse. Its judging
+  is now a function with tests (a known ratio and delays, a ratio below 2, a phase that does not
+  flip, a missing edge, a garbled value, a truncated log), and a value it cannot parse fails.
+- The datasheet's "From" column was text typed into its generator. It now comes from the
+  ``cells.spice`` of each run of the row's bench, which lists each cell and marks the extracted
+  ones, and from the sa and sb on the extracted devices.
+- The model's known-answer test used C1 = C2', so a swap of the two passed (covered under R16).
+- Three documents cited figures or files that the landed run contradicted. The noise and plots
+  note and this review's CPU time now follow the last CI run, and the README names the benches
+  that run the model.
 
 Runs behind this table
 ----------------------

@@ -453,7 +453,10 @@ Review of the model, the start-up and the fold
 
 The same three reviewers' rows R16, R17 and R19 to R21 concern the model, the bias start-up, the
 fold and two benches. Each was fixed at its cause, and no limit was eased. The figures named
-"CI" come from the fresh-clone CI run of f5c1797.
+"CI" come from the fresh-clone CI run of f5c1797 (both configurations SIGNOFF PASS, 26 of 26
+rows, 5 of 5 faults caught): model_agreement 0.548 mV at ss_hot, model_agreement_offgrid
+0.364 mV at ss_hot, first_line 0.804 mV at ff_hot, headroom 0.155 V at ff_hot, offset sigma
+3.298 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -662,7 +665,10 @@ Buffer offset shares, R5
   to 1.94 mV.
 
 CPU time, R6
-  The CI run recorded in the README took 24.2 min of wall time on 8 cores and 90.5 CPU minutes.
+  The CI run recorded in the README then took 24.2 min of wall time on 8 cores and 90.5 CPU
+  minutes. The last one (f5c1797, with the model's block runs, first_line, headroom and
+  levels_offgrid) took 43.3 min and 254.0 CPU minutes on a machine shared with two other
+  simulations for its first 31 minutes.
   The power bench (806 s) is the longest single run, after its window change. A channel line
   took 40 s in that run, with eight simulations sharing the machine, and about 22 s alone, so
   the half-minute aim holds only on an unshared machine.

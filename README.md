@@ -25,7 +25,7 @@ The datasheet is `doc/datasheet.md`. The blocks, ports and budgets are in `doc/a
 
 ## Results
 
-The figures come from one CI run, `bash .ci/run` on a fresh clone of commit a66a186 with an empty
+The figures come from one CI run, `bash .ci/run` on a fresh clone of commit f5c1797 with an empty
 HOME, which runs `signoff run` on `signoff/acc_core.toml` and on `signoff/jacaranda.toml`, both
 SIGNOFF PASS. acc_core, the sampling network with the buffer's input stage, is simulated in every
 bench from its drawn and extracted netlist (capacitance only), with each finger's sa and sb
@@ -41,20 +41,20 @@ worst figure to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| function_typical | within 5 mV | -0.418 mV | tt | 4.58 mV |
-| function_corners | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
-| held_error_0v5 | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
-| held_error_2v375 | within 5 mV | +0.713 mV | ff_hot | 4.29 mV |
-| held_error_4v25 | within 5 mV | -0.811 mV | ss_hot | 4.19 mV |
-| inl | at most 5.6 mV | 0.776 mV | ss_cold | 4.82 mV |
-| offset_sigma | at most 4 mV | 2.669 mV | tt, 30 samples | 1.33 mV |
-| settling | at most 5 us | 0.188 us | ss_hot | 4.81 us |
-| phase_margin_column | at least 55 deg | 58.7 deg | ff_hot | 3.7 deg |
-| phase_margin_1pf | at least 55 deg | 69.0 deg | ff_cold | 14.0 deg |
-| power | at most 1 mW | 0.689 mW | tt | 0.311 mW |
-| tracking_bw (stretch) | at least 40 MHz | 58.4 MHz | ss_hot | 18.4 MHz |
-| hold_droop (stretch) | at most 1 mV | 0.466 mV | ff_hot | 0.53 mV |
-| model_agreement | within 1.5 mV | 0.182 mV | ff_cold | 1.32 mV |
+| function_typical | within 5 mV | -0.332 mV | tt | 4.67 mV |
+| function_corners | within 5 mV | +0.910 mV | ff_hot | 4.09 mV |
+| held_error_0v5 | within 5 mV | +0.910 mV | ff_hot | 4.09 mV |
+| held_error_2v375 | within 5 mV | +0.668 mV | ff_hot | 4.33 mV |
+| held_error_4v25 | within 5 mV | -0.718 mV | ss_cold | 4.28 mV |
+| inl | at most 5.6 mV | 0.734 mV | ss_cold | 4.87 mV |
+| offset_sigma | at most 4 mV | 3.298 mV | tt, 30 samples | 0.70 mV |
+| settling | at most 5 us | 0.198 us | ss_hot | 4.80 us |
+| phase_margin_column | at least 55 deg | 59.6 deg | ff_hot | 4.6 deg |
+| phase_margin_1pf | at least 55 deg | 69.6 deg | ff_cold | 14.6 deg |
+| power | at most 1 mW | 0.715 mW | tt | 0.285 mW |
+| tracking_bw (stretch) | at least 40 MHz | 58.3 MHz | ss_hot | 18.3 MHz |
+| hold_droop (stretch) | at most 1 mV | 0.467 mV | ff_hot | 0.53 mV |
+| model_agreement | within 1.5 mV | 0.548 mV | ss_hot | 0.95 mV |
 | sequencer_bench (failed checks) | 0 | 0 | tt | |
 | sequencer_reset (unknown outputs) | 0 | 0 | tt | |
 | flow_drc | 0 | 0 | flow | |
@@ -62,7 +62,10 @@ worst figure to the limit.
 | flow_setup_slack (slow and fast, 5 % derate) | at least 0 | 3.946 ns | slow | 3.946 ns |
 | flow_hold_slack (slow and fast, 5 % derate) | at least 0 | 0.135 ns | fast | 0.135 ns |
 
-offset_sigma is judged on the stress-annotated extracted core. The schematic gave 3.77 mV at tt
+offset_sigma is judged on the stress-annotated extracted core, on a line 26 clock periods after the
+first that reset allows, where pb and nb have settled. It rose from 2.669 mV in the CI run of
+a66a186 with the output stage's changes for the fold's headroom (its class-AB stack at 1/1 um)
+and the later line, which were not separated. The schematic gave 3.77 mV at tt
 (`signoff sim signoff/jacaranda.toml offset --schematic --corner tt`, run on the single-tee SW1
 before the second tee was added, 30 samples). The extracted netlist splits every device into its
 drawn fingers, each with a mismatch draw of its own, and this was not broken down further.
@@ -71,13 +74,16 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Corner | Margin |
 |---|---|---|---|---|
-| uniform_error (uniform field, each level after 0.5 V, after itself and after 4.25 V) | within 5 mV | +1.041 mV | ff_hot | 3.96 mV |
-| uniform_history (spread of a level's held values over those previous lines) | at most 1 mV | 0.631 mV | tt | 0.37 mV |
+| uniform_error (uniform field, each level after 0.5 V, after itself and after 4.25 V) | within 5 mV | +0.912 mV | ff_hot | 4.09 mV |
+| uniform_history (spread of a level's held values over those previous lines) | at most 1 mV | 0.622 mV | tt | 0.38 mV |
+| first_line (first line after power-up, 0.5 and 4.25 V) | within 5 mV | +0.804 mV | ff_hot, 0.5 V | 4.20 mV |
+| headroom (least Vds - Vdsat of the saturated devices) | at least 0.15 V | 0.155 V | ff_hot | 0.005 V |
+| model_agreement_offgrid (0.734, 1.672, 3.078 and 4.016 V) | within 1.5 mV | 0.364 mV | ss_hot | 1.14 mV |
 | video_feedthrough (held 2.375 V moved by a 3.75 V video step in the hold) | within 1 mV | -0.001 mV | ss_hot | 1.00 mV |
 | reset_overlap (SW2 and SW3 on together, reset in step 4) | 0 ns | 0 ns | all | 0 |
-| reset_next_line (held error of the line after that reset) | within 5 mV | +0.713 mV | ff_hot | 4.29 mV |
-| hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.330 mV | ff_hot | 0.67 mV |
-| balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | +0.500 % | ss_hot | 0.50 % |
+| reset_next_line (held error of the line after that reset) | within 5 mV | +0.668 mV | ff_hot | 4.33 mV |
+| hold_droop_high (stretch, 4.25 V held, video at 0.5 V) | at most 1 mV | 0.329 mV | ff_hot | 0.67 mV |
+| balance (`signoff/acc_core.toml`, C1 against C2 + Cin at 2.375 V, extracted) | within 1 % | -0.15 % | ff_cold | 0.85 % |
 
 The drawn core passes DRC (KLayout and Magic) and LVS (57 devices and 20 ports match), and its
 layout fault (a C1 unit left off its bus) is caught by LVS. The planted faults of
@@ -149,32 +155,36 @@ Study decks that these targets and the failure notes name are configured in `stu
 
 ## CPU time per bench
 
-From a second CI run of commit a66a186 on an otherwise idle machine (the figures above come from
-the first, which shared the machine with other simulations and took 37.5 min), on 8 cores with one
-ngspice thread a run. The time of a run is taken from its folder's first file to its last write
+From the CI run of commit f5c1797 above, on 8 cores with one ngspice thread a run. Two other
+simulations shared the machine for its first 31 minutes, so the times are longer than on an idle
+machine. The time of a run is taken from the birth of its first log to its last write
 (`build/signoff/jacaranda/spec`), with up to eight runs sharing the machine.
 
 | Bench | Runs | Time per run | Bench total |
 |---|---|---|---|
-| channel | 5 corners, 4 lines each | 180 to 214 s | 979 s |
-| levels (nine levels, three block runs, the model) | 5 corners | 639 to 680 s | 3314 s |
-| offset | 30 samples at tt | 44 to 76 s | 1762 s |
-| settle | 5 corners | 173 to 189 s | 889 s |
-| stability | 5 corners, 12 levels | 19 to 22 s | 102 s |
-| power | tt | 456 s | 456 s |
-| track | 5 corners | 2 to 3 s | 11 s |
-| droop | ss_hot, ff_hot | 263 to 274 s | 537 s |
-| droop_high | ss_hot, ff_hot | 231 to 232 s | 463 s |
-| uniform | 5 corners, 9 lines each | 300 to 334 s | 1580 s |
-| reset | 5 corners, 3 lines each | 97 to 131 s | 605 s |
-| video_feedthrough | 5 corners, 2 lines each | 60 to 75 s | 331 s |
-| faults (three channel runs at tt, five video_feedthrough runs, one seqbench) | 5 | | 267 s wall |
+| channel | 5 corners, 4 lines each | 353 to 400 s | 1847 s |
+| levels (nine levels, six block runs beside them, the model) | 5 corners | 653 to 799 s | 3716 s |
+| levels_offgrid (four levels, the same block runs, the model) | 5 corners | 222 to 229 s | 1130 s |
+| offset | 30 samples at tt | 50 to 105 s | 2091 s |
+| settle | 5 corners | 226 to 247 s | 1173 s |
+| stability | 5 corners, 12 levels | 44 to 48 s | 229 s |
+| power | tt | 601 s | 601 s |
+| track | 5 corners | 2 to 4 s | 17 s |
+| droop | ss_hot, ff_hot | 372 to 376 s | 748 s |
+| droop_high | ss_hot, ff_hot | 354 to 355 s | 709 s |
+| uniform | 5 corners, 9 lines each | 415 to 483 s | 2230 s |
+| reset | 5 corners, 3 lines each | 137 to 155 s | 745 s |
+| video_feedthrough | 5 corners, 2 lines each | 81 to 100 s | 463 s |
+| first_line | 5 corners, 0.5 and 4.25 V | 45 to 68 s | 505 s |
+| headroom | 5 corners, DC | 5 to 8 s | 36 s |
+| seqbench, seqreset | once each | 18 s, 0 s | 18 s |
+| flow (OpenROAD) | once | 394 s | 394 s |
 
-The whole of `.ci/run` took 29.6 min of wall time and 184.0 CPU minutes (user), just inside the
-30-minute aim. The pixel stream costs about 18 % more time a line (a copy of the channel deck at tt
-rerun with and without it beside each other: 189 against 160 s of user time). The benches add up
-to about 180 CPU minutes, so a 2-core machine needs about 90 minutes for them, inside CI's
-120-minute limit.
+The whole of `.ci/run` took 43.3 min of wall time and 254.0 CPU minutes (user), past the
+30-minute aim. levels_offgrid, the last bench of the configuration, started only after the others
+had been handed out, 32 minutes in, and the faults ran after it. The CPU minutes of a shared run
+overstate an idle one, but at this count a 2-core machine would need about 127 minutes, past CI's
+120-minute limit, so the benches must be trimmed or reordered before the next change adds any.
 
 The run of commit 2ae291a, with the solver settings below but before the model, the logic benches
 and the flow, took 18.0 min and 118.5 CPU minutes. Two earlier fresh-clone runs of the same

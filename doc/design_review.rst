@@ -566,6 +566,25 @@ The same review also found the following, each now repaired.
   note and this review's CPU time now follow the last CI run, and the README names the benches
   that run the model.
 
+Documents against the present channel
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The far-end slew budget and the noise figures did not describe the present channel.
+     - low
+     - Slew budget withdrawn; noise figures marked as predating SW1's tee and the buffer and
+       bias changes.
+     - no test; documents only
+
 Runs behind this table
 ----------------------
 

@@ -143,7 +143,7 @@ Other targets:
 | `make charge-split` | SW2's charge split against its gate edge (`doc/charge_split.md`) |
 | `make crossing-ls` | the level shifter at ss, -40 C, 5.25 V and 1.6 V |
 | `make supply-step` | held level against a 0.25 V vdd step in the hold, drawn core and schematic at tt and ss_hot, and its coupling paths (`doc/supply_and_noise.md`) |
-| `make noise-estimate` | noise of the held level, kT/C and `.noise` on the drawn core at tt and ss_hot (`doc/supply_and_noise.md`) |
+| `make noise-estimate` | noise of the held level, kT/C and `.noise` on the drawn core at tt and ss_hot (`doc/supply_and_noise.md`); on the present cells it stops in its post step, on SW1's tee shunt |
 | `make datasheet` | the datasheet's characteristics table and its plots in `doc/plots/` from a sign-off run's results, `DATASHEET_RESULTS` |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (`build/flow`), with the DRC, antenna and slack figures of the flow rows at the slow and fast corners; not part of `make all` |
 | `make seqbench` | the sequencer inside the real-number model, once with `tests/cases/model/ideal.params` and once with `c1_high.params`, summed into one `failures` figure |

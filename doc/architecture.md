@@ -336,7 +336,7 @@ ideal source drives an analog block. The power bench runs the synthesised sequen
 | P followers | bulk tied to source, each in its own n-well | removes body effect from the P path |
 | Input stage gm | within a factor of 1.5 over 0.5 to 4.25 V | crossover holds at the ends and margin holds at mid-scale |
 | Loop crossover with the column load | at least 1.1 MHz at 0.5 and 4.25 V | step 4 settles to 0.2 mV in 2.5 us after slewing |
-| Slew at the far end | at least 3 V/us | 3.75 V in 1.25 us |
+| Slew at the far end | no figure; the plan's 3 V/us (3.75 V in 1.25 us) is withdrawn | the slew need only let the copy end within step 4's 2.5 us; the output block run measures it (20 to 80 %, slower edge) only as the model's slew_v_per_s |
 | Fold and cascode headroom | Vds - Vdsat at least 0.2 V at every corner and level as the aim, 0.15 V as the row | the drawn buffer's rail drops come out of it |
 | Class-AB quiescent current | about 45 uA | output gm near 1.0 mS against the column's admittance |
 | Phase margin | 60 degrees design target at 2.375 V, column and 1 pF loads | row is 55 |

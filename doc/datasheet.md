@@ -101,9 +101,11 @@ the rest. The buffer's own supply rejection adds 0.3 to 0.4 mV per volt.
 The held level's noise is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The kT/C noise frozen on C2 at step 2 and on C1 at step 5, the
 buffer's noise copied onto C1, and the buffer's output noise at the far end in the hold, from
-`.noise`, add to about 183 uV rms at tt and 202 uV rms at ss_hot (`make noise-estimate`). The
-bias mirror's cascode lines carry almost half of the hold part. Both studies are in
-`doc/supply_and_noise.md`.
+`.noise`, added to about 183 uV rms at tt and 202 uV rms at ss_hot (`make noise-estimate` at
+commit 837e252), on the cells before SW1 became a tee and before the later changes to buf_output
+and bias_mirror; these figures have not been rerun, since the estimate stops on the present
+cells. In that run the bias mirror's cascode lines carried almost half of the hold part. Both
+studies are in `doc/supply_and_noise.md`.
 
 ## Curves
 

@@ -84,6 +84,12 @@ estimate. The charge that the switches freeze is taken as kT/C of the measured c
 the buffer's noise comes from `.noise` in the states that matter, each linearised at its own
 operating point.
 
+Every figure in this section comes from `make noise-estimate` at commit 837e252, on the cells
+before SW1 became a tee and before the later changes to buf_output and bias_mirror (the fold's
+cascode lines and 1/20 ncas diode, the 15/1 output NMOS with larger Miller capacitors, the bias
+start-up pull-down). None has been recomputed on the present cells, where the estimate stops
+(see Bench and runs).
+
 ### How the sampled noise reaches the held level
 
 With C2' the capacitance at h with SW2 off (C2, the buffer's input and wiring), C1' the
@@ -135,6 +141,11 @@ times k squared over the buffer's band of about 3 MHz, it is under 6 uV rms for 
 `tools/noise_estimate.py` runs after each corner as the bench's post step and prints
 `noise_uv_rms` with its shares. The corner's temperature sets kT. Runs: `make noise-estimate`,
 which runs `signoff sim study/drawn.toml hold_noise --corner tt,ss_hot -j 2` on the drawn core.
+On the present cells the post step stops at both corners: in the hold, SW1's PMOS-tee shunt
+xsw1gn is fully on with no voltage across it, the kit gives its thermal noise as not a number,
+and the estimate refuses a value that is not finite. The schematic run stops the same way.
+
+From that run at commit 837e252, before SW1's tee and the buffer and bias changes:
 
 | Term | tt (27 C) | ss_hot (85 C) |
 |---|---|---|
@@ -147,16 +158,16 @@ which runs `signoff sim study/drawn.toml hold_noise --corner tt,ss_hot -j 2` on 
 | noise_uv_rms, all four | 182.7 uV | 201.6 uV |
 | noise_floor_uv_rms, without v_copy | 133.0 uV | 154.8 uV |
 
-The schematic core at tt (`signoff sim study/study.toml hold_noise --corner tt`) gives C2' of
-2133.1 fF and C1' of 2161.3 fF, so the drawn wiring adds about 0.19 pF at h, and 181.6 uV in all.
+The schematic core at tt in the same commit (`signoff sim study/study.toml hold_noise --corner
+tt`) gave C2' of 2133.1 fF and C1' of 2161.3 fF, so the drawn wiring added about 0.19 pF at h,
+and 181.6 uV in all.
 
-Of v_hold at tt, 44 % comes from bias_mirror, 30 % from buf_output, 21 % from acc_core and 4 %
-from the column's own resistance. acc_core's share is the buffer's input stage, since sample_net
-gives 0.0 % in the schematic run. Most of bias_mirror's share comes
-from the cascode lines: the 1 uA sink xmnq on pcas (24 %) and xmpc and xmnc on ncas (7.5 and
-7.2 %). These lines carry only their 15 fF of estimated wiring, and nothing else filters their
-noise. At ss_hot, bias_mirror gives 48 %. A capacitor on the cascode lines would take most of this
-share out. That is a design change and was not made.
+Of v_hold at tt in that run, 44 % came from bias_mirror, 30 % from buf_output, 21 % from acc_core and 4 % from the column's own resistance. acc_core's share was
+the buffer's input stage, since sample_net gave 0.0 % in the schematic run. Most of bias_mirror's
+share came from the cascode lines: the 1 uA sink xmnq on pcas (24 %) and xmpc and xmnc on ncas
+(7.5 and 7.2 %), and at ss_hot bias_mirror gave 48 %. These lines carry only their 15 fF of
+estimated wiring, and nothing else filters their noise. A capacitor on the cascode lines would
+take most of this share out. That is a design change and was not made.
 
 ### Caveats
 

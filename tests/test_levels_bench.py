@@ -340,12 +340,34 @@ def test_cosimulation_from_a_path_with_capitals(tmp_path):
 
 
 def test_unopened_sequencer_fails(tmp_path):
+    # The open error comes on stderr and the port-count warnings it causes on stdout, so either
+    # can be read first; the run must stop on one of them.
     root, folder, module = project_copy(tmp_path)
     text = module.inline(str(root / "tests" / "cases" / "levels_cosim.sp"))
     image = os.path.join(module.ROOT, module.SEQUENCER_IMAGE)
     shutil.copyfile(image, root / "Sequencer.vvp")
-    with pytest.raises(MeasureError, match="Unable to open"):
+    with pytest.raises(MeasureError, match="Unable to open input file|mismatched XSPICE/co-simulator"):
         cosim(module, folder, text.replace(image, str(root / "Sequencer.vvp")))
+
+
+@pytest.mark.parametrize("line", [
+    "/run/copy/sequencer.vvp: Unable to open input file.",
+    "Instance: a.xseq.xrtl.aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
+    "Instance: a.xseq.xrtl.aseq   Message: Warning: mismatched XSPICE/co-simulator output counts: 8/0.",
+    "Error: no such vector far",
+])
+def test_each_fatal_line_is_found_alone(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: levels\n" + line + "\nrise20 = 1.0e-06\n")
+    quiet = tmp_path / "run.err"
+    quiet.write_text("Note: no compatibility mode selected\n")
+    assert levels_bench.fatal_line(str(quiet), str(log)) == line
+
+
+def test_clean_output_has_no_fatal_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: levels\nrise20 = 1.0e-06\nWarning: vin: no DC value, transient time 0 value used\n")
+    assert levels_bench.fatal_line(str(log)) is None
 
 
 def test_port_count_mismatch_fails(tmp_path):
